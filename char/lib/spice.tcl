@@ -75,7 +75,8 @@ proc lace::spice::run {decks} {
 
 proc lace::spice::Start {index deck} {
     set folder [file normalize [file dirname $deck]]
-    set script {cd "$1" && SPICE_USERINIT_DIR="$1" exec stdbuf -oL ngspice -b "$2" > "$3" 2>&1}
+    # Keep the shell between the pipe and ngspice, so that the pipe closes when ngspice ends and a slot frees at once
+    set script {cd "$1" && SPICE_USERINIT_DIR="$1" stdbuf -oL ngspice -b "$2" > "$3" 2>&1}
     set channel [open |[list sh -c $script sh $folder [file tail $deck] [file rootname [file tail $deck]].log] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list ::lace::spice::Finish $index $channel]
