@@ -2,20 +2,27 @@
 Design review
 =============
 
-This page holds the design review of the LACE architecture and the cases of a
-second review of the plan. Every finding was found by reading the plan before
-any cell was designed, and the figures quoted with it come from the plan and
-its probes on the build machine. Each row gives the fix that the plan took and
-the test or sign-off run that covers it. Today the project contains the row
-template with TAP, FILL1 and FILL2, the INV_X1 cell, a first characteriser, a
-routed INV_X1 chain and the sign-off in CI. Where the covering part is not
-built yet, the row names the entry of the pending list that holds it until the
-part is built and passes. When you build or change a part, look it up here to
-see which finding it answers and which check must pass before you drop its
-pending entry.
+This page holds the design review of the LACE architecture. Its findings keep
+the numbers of Design review of the LACE architecture and follow its four
+parts. Each row gives the failing case with the figures behind it, the fix that
+the plan took and the test or sign-off run that covers it. A row states the
+plan as it stands today, so where a later finding changed a fix, the row gives
+the later form and names that finding.
+
+Today the project contains the row template with TAP, FILL1 and FILL2, the
+INV_X1 cell, a first characteriser, a routed INV_X1 chain and the sign-off in
+CI, the logical-effort study of the kit's inv_1, nand2_1 and nor2_1, and the
+sizing script with its committed table (sizing/README.md). Where the covering part is not built yet, the row names the entry of the
+pending list that holds it until the part is built and passes. When you build
+or change a part, look it up here to see which finding it answers and which
+check must pass before you drop its pending entry.
 
 Findings of the design review
 =============================
+
+Findings 1 to 12 came from the first reading of the plan, before any cell was
+designed. The figures quoted with them come from the plan and from probes on
+the build machine.
 
 .. list-table::
    :header-rows: 1
@@ -66,9 +73,10 @@ Findings of the design review
      - high
      - CI must end within 60 minutes on two cores, which is about 20 minutes
        on eight. The utilisation search is a study outside CI, and CI routes
-       each block once at a committed utilisation.
-     - The step times that ``.ci/run`` prints, kept in the README with the
-       run that measured them.
+       each block once at a committed utilisation. Each landing records its
+       step times.
+     - The step times that the CI script prints, kept in the Step times
+       section of the README with the run that measured them.
    * - 5
      - Sized to the drive of the kit inverter, the X1 stacks need 3.7 µm
        devices. LHGEN4 grows to 24 sites (58 µm² against 48.95) and LTGEN4 to
@@ -77,28 +85,34 @@ Findings of the design review
        node stays at 0.75 to 0.92 V).
      - high
      - A device costs no area while it fits in one finger of its band, so
-       stacks use single fingers of at least 0.74 µm and extra columns are
-       spent only where logical effort asks for them. The evaluate bench
-       bounds the delay with the keeper in place.
+       stacks use single fingers and extra columns are spent only where
+       logical effort asks for them. The sizing script works to the evaluate
+       budget, which puts the stacks at about 1.2 to 1.7 µm and never below
+       0.74 µm (finding 13). The evaluate bench bounds the delay with the
+       keeper in place.
      - The evaluate spec rows at every corner and the area goals of
        LHGEN4_X1 and LTGEN4_X1. Not built yet, held by
        ``lace:spec:evaluate_*``, ``lace:goals:LHGEN4_X1.area_um2``,
-       ``lace:goals:LTGEN4_X1.area_um2``, ``plan:study:sizing`` and
-       ``plan:cell:LHGEN4_X1``.
+       ``lace:goals:LTGEN4_X1.area_um2``, ``plan:cell:LHGEN4_X1`` and
+       ``plan:cell:LTGEN4_X1``. The committed sizing table holds the stacks at
+       1.46 µm (LHGEN4_X1 and LTGEN4_X1) and 1.71 µm (DAO21_X2) in one
+       finger, and the size tests hold every schematic to it.
    * - 6
      - With the least-width keeper (0.15/0.13 µm) the charge-sharing bench
        cannot tell a keeper from none (output peak 0.9% against 1.0% of VDD
        at the slow corner). Halving it gives a 0.075 µm device that the model
        does not allow, so the halved-keeper fault would always go uncaught.
      - high
-     - Keepers are at least 0.30 µm wide and are weakened by their length.
-       The charge-sharing bench also reports the recovery time of the node,
-       held within the 1 ns evaluate phase. No recovery limit separates
-       every keeper from its half (0.30/0.26 µm recovered in 899 ps while its
-       half latched low, and 0.15/0.13 µm recovered in 751 ps). A fault that a
-       conforming cell does not catch is therefore listed as a miss, and the
-       design is not weakened to catch it.
-     - The keeper_halved fault against the charge-sharing rows of LHGEN4_X1.
+     - Keepers are at least 0.30 µm wide and are weakened by their length,
+       so every keeper and its half are legal devices. The charge-sharing
+       bench also reports the recovery time of the node, held within the
+       1 ns evaluate phase. No recovery limit separates every keeper from its
+       half (0.30/0.26 µm recovered in 899 ps while its half latched low, and
+       0.15/0.13 µm recovered in 751 ps). A halved keeper that a conforming
+       cell does not catch is therefore listed as a miss, and the design is
+       not weakened to catch it.
+     - The faults keeper_halved_lhgen4 and keeper_halved_dao21 against the
+       charge-sharing recovery rows of LHGEN4_X1 and DAO21_X2 (finding 19).
        Not built yet, held by ``plan:fault:keeper_halved`` and
        ``lace:spec:charge_share_*``.
    * - 7
@@ -117,17 +131,21 @@ Findings of the design review
        cell. A larger first-stage inverter also loads its dynamic node and
        slows the stack (0.40 to 0.60 ns at the slow corner in a probe).
      - medium
-     - The generator refuses to write an adder that leaves out a cell. The
-       sizing study places INV_X4 and weighs its load on the dynamic node.
-       The load counts in the plan were corrected.
+     - The generator refuses to write an adder that leaves out a cell, and
+       the load counts in the plan were corrected. INV_X4 drives the
+       eight-bit wires of bits 0 to 3 as copies of h4(0..3), so every adder
+       holds four of them (finding 24). The static half of stage 1 is
+       INVHS_X1, and its load on the dynamic node counts in the stage-1
+       evaluate row (finding 25).
      - A test of the generator and the routed check on the 16-bit adder. Not
        built yet, held by ``plan:block:adder16``, ``plan:cell:INV_X4`` and
-       ``plan:study:sizing``.
+       ``plan:cell:INVHS_X1``.
    * - 9
      - Each step of the order of work was three to five times the size of a
        three-hour issue (step 1 alone about 12 to 15 hours).
      - medium
-     - The work is split into eight steps of one deliverable each.
+     - The order of work is cut into steps of one deliverable each, about
+       three hours with its flow runs. It has ten steps today.
      - Each issue lands green on its own.
    * - 10
      - At one contacted column per site the 16-bit adder needs about 992
@@ -135,8 +153,9 @@ Findings of the design review
        reference. LHGEN4 and LSUM make up half of that.
      - high
      - The plan states the expected figure and gives each cell a site budget
-       in its issue, and LSUM_X1 is drawn with pass gates. The area goal
-       stands, and a miss is listed.
+       in its issue. LSUM_X1 is a late-select cell whose pass-gate select
+       keeps it within its budget. The area goal stands, and a miss is
+       listed.
      - The area report beside the Kogge-Stone reference, from the same run.
        Not built yet, held by ``plan:report:area_per_bit``,
        ``plan:block:reference`` and ``plan:cell:LSUM_X1``.
@@ -145,7 +164,7 @@ Findings of the design review
        which empties its folder when it starts, so ``make`` on a clean
        checkout cannot build them.
      - low
-     - Datasheets are built after the sign-off run from its report.json and
+     - Datasheets are built after the sign-off run from its JSON report and
        name that run. They are not among the rebuilt views.
      - A test that each datasheet names its run and its Liberty. Not built
        yet, held by ``plan:view:datasheets``.
@@ -154,83 +173,314 @@ Findings of the design review
        first, and the node starts the hold only 0.7% of VDD above its 90%
        limit.
      - medium
-     - Every bench applies the adder's sequence, in which operands change
-       only while CLK is low. For DAO21 this sequence hides charge sharing,
-       and case 2 below replaces it there.
-     - The hold and charge-sharing benches. Not built yet, held by
-       ``lace:spec:hold_*`` and ``lace:spec:charge_share_*``.
+     - The hold bench sets its inputs while CLK is low. The same sequence
+       hides charge sharing in every footed cell (finding 14), so the
+       charge-sharing bench raises its inputs after CLK instead.
+     - The hold bench. Not built yet, held by ``lace:spec:hold_*``.
 
-Two proposals were not taken up. A high-skew first-stage inverter as a new
-cell is left to the sizing study (finding 8), and TIELO stays out of the first
-step because finding 1 removes the need for it. One doubt could not be settled
-by reading. The port names of the extracted netlist come from the labels of
-the layout, so a layout that exchanges A0 and A3 of LHGEN4_X1 may fail LVS
-without failing the logic check. The faults a_swap_lvs and a_swap_logic will
-test this, and they are held by ``plan:fault:a_swap``.
+Two proposals were not taken up at the time. A high-skew first-stage inverter
+as a new cell was left to the sizing study (finding 8), and finding 25 later
+added it to the library as INVHS_X1. TIELO stays out of the first step because
+finding 1 removes the need for it. One doubt is still open. The port names of
+the extracted netlist come from the labels of the layout, so a layout that
+exchanges A0 and A3 of LHGEN4_X1 may fail LVS and still pass the logic check.
+The faults a_swap_lvs and a_swap_logic test both checks, and a miss is listed
+if the logic check lets the exchange through. Both faults are held by
+``plan:fault:a_swap``.
 
-Cases from a second review of the plan
-======================================
+Findings of the second review
+=============================
 
-These three cases were found later by reading the plan and the specification.
-None of the parts they concern is built yet, because there is no dynamic cell,
-no DAO21 bench and no adder. Nothing was simulated for these cases for that
-reason. The rule of each case goes into the description of its part, and the
-case stands on the pending list under the named entry until the part is built
-and the rule is shown to hold.
+Findings 13 to 15 came from a later reading of the plan and the specification,
+before any dynamic cell existed. Each was worked through with a probe on the
+build machine (mos_ss, 1.08 V, 125 C unless named, with schematic dynamic
+gates, only INV_X1 extracted and lumped wires), and the plan was changed.
+Findings 16 and 17 came from the same probe and from the first landing. The
+three miss entries of the pending list belong to findings 13, 14 and 15.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 16 36 28 16
+   :widths: 4 30 8 30 28
 
    * - No.
-     - Where
-     - Case
-     - Rule for the part
-     - Status
-   * - 1
-     - LACE architecture, Benches and specification (evaluate row) and The
-       adder
-     - The evaluate rows allow 600 ps from CLK to h4 and 400 ps for DAO21
-       with its static half, so cells that just meet them bring h(15) to
-       1000 ps, the whole evaluate phase. CKBUF_X8 and CKBUF_X4 come before
-       stage 1, and LSUM_X1 and BUF_X2 follow h(15). At the typical FO4 of
-       about 70 ps these add roughly 200 to 300 ps, and more at the slow
-       corner. Icarus runs with typical delays and nothing times the routed
-       adder at the slow corner, so every row can pass while the adder misses
-       its 2 ns period.
-     - The full path from the CLK pin to s[16:0], including CKBUF_X8,
-       CKBUF_X4, LSUM_X1 and BUF_X2, must fit within 1 ns of evaluate at the
-       slow corner. The routed 16-bit adder is gated on slow-corner timing
-       with extracted parasitics.
-     - Not built yet, held by ``miss:review:evaluate_path_budget``.
-   * - 2
-     - LACE architecture, Benches and specification (charge-sharing row and
-       the bench sequence)
-     - In the adder the DAO21 inputs are low through precharge and rise
-       during evaluate. At bit 4, with t4(4) on the upper device, the vector
-       a = b = 0001 discharges the inner node through the foot while yn(4)
-       stays high. The next vector (a = 000F, b = 0) raises t4(4) after CLK
-       with h4(0) low, and yn(4) shares charge with the empty inner node
-       while only the keeper holds it. A bench that changes inputs while CLK
-       is low turns the upper device on during precharge, and the precharge
-       PMOS refills the inner node first. No charge is then shared, and the
-       DAO21 rows pass whatever the keeper or the inner capacitance.
-     - For DAO21 all inputs stay low through precharge, and the upper input
-       rises after CLK at both the earliest and the latest arrival of stage 1.
-       The bench is run with INV_X1 and with AOI21HS_X1 as the static half.
-     - Not built yet, held by ``miss:review:dao21_charge_share_sequence``.
-   * - 3
-     - LACE architecture, The adder (AOI21HS inputs), Cells (Y is the
-       dynamic node) and Blocks
-     - The AOI21HS_X1 of bit 12 takes yn(4), a bare dynamic node, from eight
-       bits away, and OpenROAD routes it on Metal2 to Metal4 beside other
-       nets. While yn(4) stays high on its weak keeper, falling dynamic
-       neighbours pull it down (4 fF of coupling on a 16 fF node gives a drop
-       of up to 25% of VDD). The high-skew AOI21HS responds early to such a
-       drop, and below about half of VDD the keeper lets go and the node
-       latches low. The benches load each cell with its static half only and
-       Icarus has no coupling, so a failing block can sign off.
-     - Dynamic nets have a limit on wire length and coupling capacitance,
-       enforced on the routed block. The worst coupling with falling
-       neighbours is added to the charge-sharing and hold benches.
-     - Not built yet, held by ``miss:review:dynamic_net_coupling``.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 13
+     - The evaluate rows (600 ps for stage 1 and 400 ps for stage 2) filled
+       the 1 ns evaluate phase before LSUM_X1, and nothing timed the whole
+       adder. In the probe the path from the CLK pin to s(15) took 1.2 to
+       1.8 ns at the slow corner for every sizing tried, and 0.56 ns of that
+       was the clock tree and a sum built from a kit-style OAI21 and XNOR2.
+     - high
+     - The plan budgets the whole path (LACE architecture, The adder).
+       Evaluate gets 1 ns from the mean arrival of CLK at the stage-1 clock
+       pins, as port budgets count, and the clock tree is bounded at 300 ps
+       on its own. The stage rows became 480 ps for stage 1 and 280 ps for
+       DAO21_X2 from its last input (finding 23). Stacks are about 1.2 to
+       1.7 µm, the static halves are high-skew and LSUM_X1 is a late-select
+       cell. The rows adder_evaluate, adder_clock_latency and adder_precharge
+       time the routed adder with OpenSTA and extracted wires at every
+       corner, with an ngspice comparison (finding 21).
+     - The evaluate and adder spec rows, and a listed miss while the adder
+       misses 1 ns. Not built yet, held by ``lace:spec:evaluate_*``,
+       ``lace:spec:adder_*``, ``plan:check:adder_timing`` and
+       ``miss:review:evaluate_path_budget``.
+   * - 14
+     - The DAO21_X2 charge-sharing bench changed inputs only while CLK was
+       low, so the precharge device refilled the inner node and the rows
+       could not fail. The same holds for every footed cell. In the probe the
+       node of LHGEN4 stayed above 96.5% of VDD with every keeper tried,
+       while it latched low when A1 rose 100 ps after CLK. The sequence of
+       finding 12 had left every charge-sharing row without effect.
+     - high
+     - Inputs keep a monotonic rule. They fall only while CLK is low and may
+       rise at any time. The charge-sharing bench raises the upper inputs
+       after CLK, at the earliest and the latest arrival of the cell's window
+       (finding 19), with the inner nodes discharged and no path to ground.
+       DAO21_X2 runs once with INV_X1 and once with AOI21HS_X1 as its static
+       half. The hold bench keeps its inputs set in precharge.
+     - The charge-sharing rows and the keeper_halved faults. Not built yet,
+       held by ``lace:spec:charge_share_*``, ``plan:fault:keeper_halved``,
+       ``plan:cell:DAO21_X2`` and
+       ``miss:review:dao21_charge_share_sequence``.
+   * - 15
+     - yn(i-8) crosses eight bits to AOI21HS_X1 as a bare dynamic net beside
+       other routed nets, and no bench or check had coupling. In the probe a
+       10 fF node with a 0.30/0.13 µm keeper dipped to 75% of VDD under 4 fF
+       from a falling neighbour, while the static output stayed at 0.4%. With
+       16 fF the output reached 14% of VDD, and with 24 fF the node latched
+       low.
+     - medium
+     - Dynamic nets are routed with a non-default rule of double spacing,
+       and the charge-sharing bench applies 4 fF of coupling from a falling
+       neighbour at the worst moment. The routed adder was first held to
+       4 fF on every dynamic net, and finding 27 replaced that limit with the
+       dynamic_noise row.
+     - The charge-sharing rows and the dynamic_noise row. Not built yet,
+       held by ``lace:spec:charge_share_*``, ``lace:spec:dynamic_noise``,
+       ``plan:check:dynamic_noise`` and
+       ``miss:review:dynamic_net_coupling``.
+   * - 16
+     - Under the monotonic sequence the stacks that the timing budget needs
+       fail charge sharing on a keeper alone. Stacks of 1.5 µm with a
+       0.30/0.13 µm keeper peaked at 14 to 26% of VDD, and with a high-skew
+       static half the node latched low. The isolated inner nodes also start
+       about 0.2 V below ground after B2 and CLK fall in precharge.
+     - high
+     - The plan names inner-node precharge, in the free PMOS columns of
+       LHGEN4_X1 and LTGEN4_X1, and the length of the keeper as the levers
+       of the cell designer, judged on the extracted netlist. Finding 23
+       showed that inner-node precharge is the lever that works. A halved
+       keeper that a conforming cell does not catch is listed as a miss.
+     - The charge-sharing and evaluate rows. Not built yet, held by
+       ``lace:spec:charge_share_*``, ``lace:spec:evaluate_*``,
+       ``plan:cell:LHGEN4_X1`` and ``plan:cell:LTGEN4_X1``.
+   * - 17
+     - The input pin of INV_X1 (0.585 µm wide) runs 1.35 µm beside its
+       output strap at 0.18 µm, under M1.e (0.22 µm beside a line wider than
+       0.3 µm). The kit's KLayout deck checks M1.e with a shielded separation
+       of Metal1 against its own wide part and passes it. The unshielded
+       form flags it and none of the kit's 84 cells.
+     - high
+     - The template states M1.e, and INV_X1 is redrawn under it in the
+       repair step of the order of work. A 'tool:' row for M1.e and Mn.e
+       stands on the locked list, and the project's own unshielded check runs
+       on every cell and routed block until the kit's deck is mended.
+     - The wide-metal check and its tests. Not written yet, held by
+       ``plan:check:wide_metal_spacing``, with the fault of the kit's deck
+       standing as ``kit:drc:M1.e`` and ``kit:drc:Mn.e``.
+
+Findings from the changed plan
+==============================
+
+Findings 18 to 22 came from a reading of the changed plan, findings 13 to 17
+and the locked limits, which looked for faults between the parts, at the
+limits and against the budgets. Each was checked against the kit's files and
+the plan, and the plan was changed. Finding 23 came later, from a probe of the
+design space of LHGEN4_X1 at the slow corner, and changed the budget again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 18
+     - The OpenRCX rules of the flow scripts' platform give coupling within
+       a layer only at the least spacing (Metal2 has 0.118 fF/µm at 0.21 µm
+       and none from 0.42 µm). A double-spaced dynamic net then reads about
+       0 fF in the SPEF and a coupling limit cannot fail, while eight yn'
+       nets side by side over about 35 µm can couple about 4.7 fF.
+     - high
+     - Timing and coupling come from OpenRCX with the kit's own rule files
+       (nominal for the typical corner, max for the slow one), which keep
+       coupling at every spacing (Metal2 has 0.21 fF/µm at 0.42 µm). The
+       platform's rule file is not used. Every dynamic net is simulated with
+       its extracted cells (spec row dynamic_noise, finding 27), and the
+       two-wire test must report more than zero coupling (finding 28).
+     - The dynamic_noise row and the two-wire extraction test. Not built
+       yet, held by ``lace:spec:dynamic_noise`` and
+       ``plan:check:dynamic_noise``.
+   * - 19
+     - The operands settle about 230 ps before the stage-1 clock pins rise.
+       Read as the latest arrival that the adder gives them, the late input
+       refills the inner nodes of LHGEN4 and both of its charge-sharing rows
+       pass for any keeper. Read as any time, a rise 900 ps after CLK fails
+       recovery for every design.
+     - high
+     - Each dynamic cell has a stated arrival window, 0 to 100 ps after its
+       clock pin for a first-stage cell and the earliest to the latest
+       stage-1 output for DAO21_X2. The charge-sharing bench runs at both
+       ends of the window. The halved keeper is also planted in DAO21_X2.
+     - The charge-sharing rows and the faults keeper_halved_lhgen4 and
+       keeper_halved_dao21. Not built yet, held by
+       ``lace:spec:charge_share_*`` and ``plan:fault:keeper_halved``.
+   * - 20
+     - s(16) passed LSUM_X1 and then BUF_X2, outside the 1 ns budget. With
+       every row met exactly it arrived at 1004 to 1051 ps (a kit buf_2 at
+       the slow corner takes 84 to 131 ps).
+     - medium
+     - LSUM_X1 drives s(16) like every other sum bit. BUF_X2 buffers a(0)
+       and b(0) instead, which load about ten pins each through the
+       self-ties and settle in slack.
+     - The adder_evaluate row. Not built yet, held by
+       ``lace:spec:adder_*``, ``plan:check:adder_timing`` and
+       ``plan:cell:BUF_X2``.
+   * - 21
+     - Only CLK to s(15) was to be compared with ngspice, within 10% of
+       about 1 ns, which is more than one FO4. Clock latency and precharge
+       time had no comparison, so a precharge figure read from the wrong edge
+       would pass.
+     - medium
+     - The timing bench simulates three paths in ngspice at every corner
+       (CLK to every stage-1 clock pin, CLK to s(15), and the falling CLK to
+       the slowest static half). The arrival at every net of those paths
+       agrees with OpenSTA within 10% or 5 ps.
+     - The comparison test of the timing check. Not written yet, held by
+       ``plan:check:adder_timing``.
+   * - 22
+     - The M1.e stand-in ran only on single cells and routed blocks. Two
+       cells that pass alone, each with a wide pin or a strap 0.09 µm from
+       the shared side over 1.5 µm, meet at 0.18 µm in the abutment array,
+       which the kit's deck also passes.
+     - medium
+     - Every cell keeps 0.11 µm between its left and right sides and any
+       Metal1 that runs more than 1 µm along them, and the stand-in check
+       holds each cell to that margin.
+     - The tests of the wide-metal check. Not written yet, held by
+       ``plan:check:wide_metal_spacing``.
+   * - 23
+     - Of 54 designs of LHGEN4_X1 at the slow corner, none met the 420 ps row
+       with 15 fF of wire on Y and the clock tree's own edge (144 to
+       197 ps). The best took 567 ps and latched under charge sharing, and
+       the best that passed charge sharing took 590 ps. Every design without
+       inner-node precharge latched low under the monotonic sequence with
+       4 fF of coupling.
+     - high
+     - The stage-1 row takes the local load only (the static half,
+       NAND2HS_X1 at bits 4 to 11 and the local wire), and the long wires of
+       bits 0 to 3 left the stage-1 nodes (finding 24). The budget became
+       480 ps for stage 1, 280 ps for stage 2, 160 ps for the sum and 80 ps
+       for wires and margin. The clock tree must deliver at most 100 ps of
+       slew (spec row adder_clock_slew), and every bench drives CLK with that
+       ramp. Inner-node precharge is the lever that works (a peak of 0.1 to
+       0.3% of VDD for 23 to 55 ps of evaluate), and the best such design
+       took 477 ps with the local load.
+     - The evaluate, charge-sharing and adder rows. Not built yet, held by
+       ``lace:spec:evaluate_*``, ``lace:spec:charge_share_*``,
+       ``lace:spec:adder_*`` and ``plan:cell:LHGEN4_X1``.
+
+Findings on the budget and the work orders
+==========================================
+
+Findings 24 to 28 came from a reading of the plan after finding 23, the locked
+files and the first three work orders on LHGEN4_X1, with cases worked through
+on the kit's slow Liberty, LEF, Magic and OpenRCX files. The plan and the work
+orders were changed before the orders were filed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 24
+     - The wires of hn4(0..3) were taken off the stage-1 row because their
+       signal has slack, but their load sits on the critical path. The wire
+       slows hn4(3), and h4(3) feeds yn(7), the AOI21HS of bit 15 and s(16).
+       It cost 75 to 95 ps, so a path that meets every row took 995 ps or
+       more before other wires and clock skew.
+     - high
+     - The eight-bit wires of bits 0 to 3 are driven by INV_X4 copies of
+       h4(0..3), a static signal with a stage of slack, so no stage-1 node
+       carries them. This also gives INV_X4 its place in the adder.
+     - The evaluate_LHGEN4 row (local load) and the adder_evaluate row. Not
+       built yet, held by ``lace:spec:evaluate_*``, ``lace:spec:adder_*``
+       and ``plan:cell:INV_X4``.
+   * - 25
+     - The 477 ps design used a high-skew static half (PMOS 2.24 µm) that
+       the library did not have. INV_X1 takes about 145 ps into the h4 load
+       against about 100 ps, which brings stage 1 to about 515 ps, and INV_X4
+       in its place loads the dynamic node by about 7 fF more (about
+       490 ps).
+     - high
+     - The library gains INVHS_X1, the high-skew static half of stage 1,
+       drawn together with LHGEN4_X1.
+     - The evaluate_LHGEN4 row, and INVHS_X1 through the sign-off. Not built
+       yet, held by ``lace:spec:evaluate_*`` and ``plan:cell:INVHS_X1``.
+   * - 26
+     - CKBUF_X4 leaves of 16 stage-1 pins give 141 to 170 ps of slew with
+       their wire. Leaves of 8 pins meet the 100 ps slew but bring the
+       latency to about 318 ps, against 300 ps.
+     - medium
+     - The stage-1 pins hang on CKBUF_X8 leaves of about 12 pins (about
+       81 ps of slew and 290 ps of latency by the kit's tables), and CKBUF_X4
+       serves the stage-2 pins. The sizing study sizes the tree before the
+       clock cells are drawn.
+     - The adder_clock_slew and adder_clock_latency rows. Not built yet,
+       held by ``lace:spec:adder_*``, ``plan:cell:CKBUF_X8`` and
+       ``plan:cell:CKBUF_X4``. The committed sizing report gives a tree of four
+       CKBUF_X8 leaves for the stage-1 pins and three CKBUF_X4 leaves for the
+       stage-2 pins, at 303 ps of latency by its model, held by
+       ``miss:review:evaluate_path_budget``.
+   * - 27
+     - Double spacing cannot meet a 4 fF coupling limit on dynamic nets. Two
+       neighbours at 0.64 µm over 30 µm give about 8.5 fF from the max rule
+       file, and even half of that is 4.2 fF. The limit also judged
+       capacitance rather than the noise it causes on a node whose own
+       capacitance grows with the same wire.
+     - high
+     - The block row judges noise. Every dynamic net is simulated with its
+       extracted cells, wire and coupling while its cell runs its worst
+       charge-sharing sequence and its neighbours fall (spec row
+       dynamic_noise, 10% of VDD). The cells keep their 4 fF qualification
+       in the charge-sharing bench. The wires of bits 0 to 3 are static
+       (finding 24), so yn(4) to yn(7) are the only long dynamic nets.
+     - The dynamic_noise row. Not built yet, held by
+       ``lace:spec:dynamic_noise`` and ``plan:check:dynamic_noise``.
+   * - 28
+     - The kit's magic-derived rule files hold exactly twice Magic's own
+       sidewall coupling (Metal2 at 0.21 µm has 0.460 fF/µm against 0.232),
+       so a comparison with Magic either fails at every landing or agrees by
+       construction. The factor of about four against the other rule file is
+       never tested.
+     - medium
+     - A test extracts two parallel Metal2 wires, 50 µm long and 0.42 µm
+       apart, with OpenRCX and with Magic, compares both with the value that
+       each rule file gives, and states the factor. The noise check uses the
+       max file in any case, since it errs high.
+     - The two-wire extraction test. Not written yet, held by
+       ``plan:check:dynamic_noise``.
+
+Three faults in the work orders were mended before filing. The load of
+LHGEN4_X1 left out NAND2HS_X1 at bits 4 to 11, each keeper fault named two rows
+where a fault entry names one, and the LHGEN4_X1 order started from a
+high-skew design with INV_X1 as its static half.
