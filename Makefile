@@ -11,7 +11,7 @@ TEMPLATE := cells/template/lace.tcl
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views lib verilog block
+all: views lib verilog sizing block
 
 views: $(CELLS) build/lef/lace_site.lef
 
@@ -49,6 +49,7 @@ extract: $(CELLS:%=build/extracted/%.spice)
 
 -include char/char.mk
 -include block/block.mk
+-include sizing/sizing.mk
 
 # Time each step of the check, for the budget in the README
 timed = start=$$(date +%s); $(2) || exit 1; echo "== step time: $(1) took $$(( $$(date +%s) - start )) s"
@@ -60,10 +61,12 @@ check:
 	@$(call timed,cell views,$(MAKE) --no-print-directory -j4 views)
 	@$(call timed,extraction,$(MAKE) --no-print-directory extract)
 	@$(call timed,characterisation,$(MAKE) --no-print-directory lib verilog)
+	@$(call timed,logical effort and sizing,$(MAKE) --no-print-directory sizing)
 	@$(call timed,routed block,$(MAKE) --no-print-directory block)
 	@$(call timed,template tests,$(MAKE) --no-print-directory test)
 	@$(call timed,characteriser tests,$(MAKE) --no-print-directory check-char)
 	@$(call timed,block tests,$(MAKE) --no-print-directory check-block)
+	@$(call timed,sizing tests,$(MAKE) --no-print-directory check-sizing)
 	@$(call timed,sign-off,$(MAKE) --no-print-directory signoff)
 
 signoff:

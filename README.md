@@ -13,7 +13,7 @@ The plan is in the architecture document that the project is built from, and the
 | FILL1 | 1 | rails and wells | drawn |
 | FILL2 | 2 | rails and wells | drawn |
 
-Every other cell of the architecture is still open in signoff/pending.
+Every other cell of the architecture is still open in signoff/pending. Their device sizes are already fixed by the sizing study in sizing/, which measures the logical effort of the kit's inverter, NAND2 and NOR2 and sizes the adder's critical path to its evaluate budget at the slow corner. Its table sizing/sizes.txt gives every device of every cell, and a test holds each schematic to it (sizing/README.md).
 
 The INV_X1 PMOS is 1.5 times as wide as its NMOS, which balances rise and fall at a fanout of four. In the CI run named below, `char/fo4.tcl` measured a stage delay of 71.5 ps (output falling) and 70.7 ps (rising) at typ_1p20V_25C, and 114.4 ps and 112.6 ps at slow_1p08V_125C, on a chain of extracted INV_X1 each loaded by four copies.
 
@@ -27,8 +27,9 @@ You need the machine's tools on PATH (xschem, Magic, ngspice, KLayout, OpenROAD,
 |---|---|
 | `make` | builds every view of every cell and the routed block |
 | `make check` | runs the project's tests and `signoff run signoff/lace.toml` |
+| `make sizing` | measures the kit's logical effort and writes the sizing table |
 
-`make netlists` and `make lefs` copy a fresh netlist or LEF into the committed folders after you change a schematic or a layout. The sign-off compares the committed LEF with the one just built.
+`make netlists`, `make lefs` and `make sizings` copy a fresh netlist, LEF or sizing table into the committed folders after you change a schematic, a layout or the sizing script. The sign-off compares the committed LEF with the one just built.
 
 .ci/run installs the Debian packages that the build uses and runs `make check` with an empty HOME. It prints signoff/pending and the time of each step.
 
