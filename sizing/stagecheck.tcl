@@ -76,7 +76,7 @@ set failed [catch {
     lappend predicted [tcl::mathop::+ {*}$predicted]
     lappend simulated [tcl::mathop::+ {*}$simulated]
     foreach name {"LHGEN4_X1 CLK to hn4" "INVHS_X1 hn4 to h4" "stage 1 in all"} model $predicted measured $simulated {
-        lassign [lace::sizing::within $model $measured $bound] error inside
+        lassign [lace::effort::within $model $measured $bound] error inside
         if {!$inside} {
             incr misses
         }

@@ -359,12 +359,22 @@ proc lace::effort::get {table corner gate edge} {
     return [list [dict get $table effort $corner $gate $pin $edge g] [dict get $table effort $corner $gate $pin $edge p]]
 }
 
-# Give the error of a figure against its reference in percent, and whether it is within the kind's bound
-proc lace::effort::compare {kind figure reference} {
-    variable bounds
-    if {$reference == 0} {
-        error "a $kind comparison has a reference of zero"
+# Give the error of a figure against its reference in percent, and whether it is within the bound
+proc lace::effort::within {figure reference bound} {
+    foreach value [list $figure $reference $bound] {
+        if {![string is double -strict $value]} {
+            error "a comparison needs numbers, not \"$value\""
+        }
+    }
+    if {$reference <= 0} {
+        error "a comparison needs a positive reference, not $reference"
     }
     set error [expr {100.0 * ($figure / double($reference) - 1)}]
-    return [list $error [expr {abs($error) <= [dict get $bounds $kind]}]]
+    return [list $error [expr {abs($error) <= $bound}]]
+}
+
+# The same against the bound of one kind of comparison
+proc lace::effort::compare {kind figure reference} {
+    variable bounds
+    return [within $figure $reference [dict get $bounds $kind]]
 }

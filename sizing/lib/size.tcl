@@ -854,17 +854,3 @@ proc lace::sizing::listed {path key} {
     }
     return 0
 }
-
-# Error of a model figure against a simulated one in percent, and whether it lies within the bound
-proc lace::sizing::within {figure reference bound} {
-    foreach value [list $figure $reference $bound] {
-        if {![string is double -strict $value]} {
-            error "a comparison needs numbers, not \"$value\""
-        }
-    }
-    if {$reference <= 0} {
-        error "a comparison needs a positive reference, not $reference"
-    }
-    set error [expr {100.0 * ($figure / double($reference) - 1)}]
-    return [list $error [expr {abs($error) <= $bound}]]
-}

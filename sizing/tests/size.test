@@ -211,12 +211,12 @@ test size-listed-missing {a missing open list fails} -body {
 } -returnCodes error -match glob -result {no open list *}
 
 test size-within {a figure just inside the bound passes, one just past it fails, on either side} -body {
-    list [lindex [lace::sizing::within 129.9 100 30] 1] [lindex [lace::sizing::within 130.1 100 30] 1] \
-        [lindex [lace::sizing::within 70.1 100 30] 1] [lindex [lace::sizing::within 69.9 100 30] 1]
+    list [lindex [lace::effort::within 129.9 100 30] 1] [lindex [lace::effort::within 130.1 100 30] 1] \
+        [lindex [lace::effort::within 70.1 100 30] 1] [lindex [lace::effort::within 69.9 100 30] 1]
 } -result {1 0 1 0}
 
 test size-within-bad {a zero reference or a word fails} -body {
-    list [catch {lace::sizing::within 1 0 30}] [catch {lace::sizing::within nan 100 30}]
+    list [catch {lace::effort::within 1 0 30}] [catch {lace::effort::within nan 100 30}]
 } -result {1 1}
 
 cleanupTests
