@@ -17,13 +17,8 @@ if {[llength $names]} {
 
 set failed [catch {
     set corner [dict get $settings -corner]
-    set effort [lace::effort::read [dict get $settings -effort]]
-
-    # Read the unit inverter's input capacitance from the project's own Liberty
-    set library [lace::liberty::read [file join [dict get $settings -lib] lace_$corner.lib]]
-    set capacitance [lace::liberty::attribute [lace::liberty::pin [lace::liberty::cell $library INV_X1] A] capacitance]
-    set model [lace::sizing::model $effort $corner [expr {$capacitance * 1000.0}]]
-    puts "size: tau [format %.2f [dict get $model tau]] ps, INV_X1 input [format %.3f [expr {$capacitance * 1000.0}]] fF at $corner"
+    set model [lace::sizing::setup [dict get $settings -effort] [dict get $settings -lib] $corner]
+    puts "size: tau [format %.2f [dict get $model tau]] ps, INV_X1 input [format %.3f [dict get $model unit]] fF at $corner"
 
     # Size the path and write the table and its report
     set solution [lace::sizing::solve $model]

@@ -22,10 +22,7 @@ set missKey miss:sizing:stage_model
 set failed [catch {
     set corner [lace::corner::get $cornerName]
     set vdd [dict get $corner vdd]
-    set effort [lace::effort::read [dict get $settings -effort]]
-    set library [lace::liberty::read [file join [dict get $settings -lib] lace_$cornerName.lib]]
-    set capacitance [lace::liberty::attribute [lace::liberty::pin [lace::liberty::cell $library INV_X1] A] capacitance]
-    set model [lace::sizing::model $effort $cornerName [expr {$capacitance * 1000.0}]]
+    set model [lace::sizing::setup [dict get $settings -effort] [dict get $settings -lib] $cornerName]
 
     # Size again, as size.tcl does, and predict the two stages of stage 1
     puts "stagecheck: sizing at $cornerName"

@@ -108,8 +108,16 @@ test size-skewed {a high-skew pull-down is half the balancing width, never below
 } -result {0.74 0.3}
 
 test size-fingers {a finger holds up to the band, one step more takes two} -body {
-    list [lace::sizing::fingers nmos 1.71] [lace::sizing::fingers nmos 1.715] [lace::sizing::fingers pmos 1.70] [lace::sizing::fingers pmos 1.705]
+    list [lace::sizing::fingers nmos 1.71] [lace::sizing::fingers nmos 1.72] [lace::sizing::fingers pmos 1.70] [lace::sizing::fingers pmos 1.71]
 } -result {1 2 1 2}
+
+test size-fingers-grid {a width that three fingers would put off the grid takes four} -body {
+    lace::sizing::fingers pmos 4.48
+} -result 4
+
+test size-fingers-none {a width that no finger count puts on the grid fails} -body {
+    lace::sizing::fingers pmos 1.7025
+} -returnCodes error -match glob -result {a pmos of 1.7025 um splits into no fingers*}
 
 test size-select-rise {the sum select takes its slower edge, here the rising one} -body {
     set result [lace::sizing::path [testModel g {rise 2.0 fall 1.0}] $sizes]

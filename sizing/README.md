@@ -90,7 +90,7 @@ The critical path runs from the stage-1 clock pin through LHGEN4_X1 at bit 3, IN
 
 ### How the sizes are chosen
 
-The search moves six sizes: the stage-1 stack (LHGEN4_X1 and LTGEN4_X1 alike), the INVHS_X1 PMOS, the DAO21_X2 stack, the AOI21HS_X1 PMOS, the select devices of LSUM_X1 and its output inverter. It scans each in turn, in steps of 0.01 um, for the least path delay, and weighs every picosecond that a segment or the clock tree spends over its budget a thousand times. Stacks stay in one finger of their band (1.71 um of NMOS). A static PMOS starts in one finger (1.70 um) and gets a second only where its segment still misses and the finger helps it. The other sizes follow from these:
+The search moves six sizes: the stage-1 stack (LHGEN4_X1 and LTGEN4_X1 alike), the INVHS_X1 PMOS, the DAO21_X2 stack, the AOI21HS_X1 PMOS, the select devices of LSUM_X1 and its output inverter. It scans each in turn, in steps of 0.01 um, for the least path delay, and weighs every picosecond that a segment or the clock tree spends over its budget a thousand times. Stacks stay in one finger of their band (1.71 um of NMOS). A static PMOS starts in one finger (1.70 um) and gets a second only where its segment still misses and the finger helps it. Every device of the table takes the fewest fingers that fit its band and put each finger on the 5 nm grid (INV_X4's 4.48 um PMOS takes four). The other sizes follow from these:
 
 | size | rule |
 |---|---|
