@@ -35,38 +35,40 @@ You need the machine's tools on PATH (xschem, Magic, ngspice, KLayout, OpenROAD,
 
 ## Step times
 
-The times below come from `.ci/run` on a clean clone of commit 1f0af91 on this eight-core machine. The sign-off runs its checks side by side, so their times overlap and the sign-off step is the wall time of the whole run. The budget is 60 minutes on two cores, about 20 minutes on eight.
+The times below come from `.ci/run` on a clean clone of commit 85480a0 on this eight-core machine. The sign-off runs its checks side by side, so their times overlap and the sign-off step is the wall time of the whole run. The budget is 60 minutes on two cores, about 20 minutes on eight.
 
 | step | time (s) |
 |---|---|
 | cell views (xschem netlists, Magic layout and LEF) | 0 |
-| extraction (`signoff extract`, four cells) | 8 |
-| characterisation (two corners, both Liberty files and the Verilog models) | 3 |
+| extraction (`signoff extract`, four cells) | 7 |
+| characterisation (two corners, both Liberty files and the Verilog models) | 5 |
+| logical effort and sizing (50 decks at two corners, then the sizing search) | 74 |
 | routed block (OpenROAD and KLayout, 40-stage INV_X1 chain at 50% utilisation) | 2 |
 | template tests | 0 |
-| characteriser tests, fanout-of-4 comparison and grid check | 20 |
+| characteriser tests, fanout-of-4 comparison and grid check | 23 |
 | block tests | 1 |
-| sign-off, whole run | 21 |
-| `make check` in all | 55 |
+| sizing tests, direct FO4 and Liberty comparison, stage-1 comparison | 23 |
+| sign-off, whole run | 20 |
+| `make check` in all | 155 |
 
 | sign-off check | time (s) |
 |---|---|
 | lock | 0 |
-| lef | 0 |
 | original | 0 |
+| lef | 0 |
 | rebuilt | 0 |
 | liberty | 0 |
-| lvs | 1 |
 | pex | 1 |
-| spec | 8 |
-| logic | 8 |
-| arcs | 9 |
-| abutment | 17 |
+| lvs | 1 |
+| spec | 2 |
+| logic | 7 |
+| arcs | 8 |
+| abutment | 13 |
 | drc | 14 |
-| routed | 14 |
+| routed | 16 |
 | goals | 0 |
-| faults | 2 |
+| faults | 3 |
 
 ## Sign-off status
 
-The run above ended SIGNOFF OPEN. The checks spec and goals stay open on rows that the locked list allows: the charge-sharing, hold, contention and evaluate rows of the dynamic cells, whose benches are not written yet, and the area goals of LHGEN4_X1 and LTGEN4_X1, which are not drawn yet. Every other check passed.
+The run above ended SIGNOFF OPEN. The checks spec and goals stay open on rows that the locked list allows: the charge-sharing, hold, contention and evaluate rows of the dynamic cells, whose benches are not written yet, the rows of the routed 16-bit adder, which is not built yet, and the area goals of LHGEN4_X1 and LTGEN4_X1, which are not drawn yet. Every other check passed. The sizing study's own misses (the predicted path over its budget and the model's stage-1 split against ngspice) stand on the open list under miss.

@@ -154,3 +154,5 @@ The tests in sizing/tests cover the fit, the reader, the model's hand values, th
 | `make check-sizing` | runs the tests, sizing/effortcheck.tcl and sizing/stagecheck.tcl |
 
 The sized netlists name each device as the table does, so that you can simulate a cell before its schematic is drawn.
+
+The figures on this page come from `.ci/run` on a clean clone of commit 85480a0 on the eight-core build machine, whose `make sizing` rebuilt the committed tables unchanged.
