@@ -25,7 +25,8 @@ set failed [catch {
     set sizes [dict get $solution sizes]
     set table [lace::sizing::devices $model $sizes [dict get [lace::sizing::tree $model $sizes] inner]]
     file mkdir [dict get $settings -out]
-    foreach {name text} [list sizes.txt [lace::sizing::text $table] path.txt [lace::sizing::report $model $solution]] {
+    foreach {name text} [list sizes.txt [lace::sizing::text $table] path.txt [lace::sizing::report $model $solution] \
+            solution.dict [lace::sizing::solutionText $sizes]] {
         set channel [open [file join [dict get $settings -out] $name] w]
         puts -nonewline $channel $text
         close $channel
@@ -45,4 +46,4 @@ if {$failed} {
     puts stderr "size FAIL: $message"
     exit 1
 }
-puts "size: wrote [file join [dict get $settings -out] sizes.txt] and path.txt"
+puts "size: wrote sizes.txt, path.txt and solution.dict in [dict get $settings -out]"

@@ -6,11 +6,11 @@ source [file join $here lib effort.tcl]
 source [file join $here lib size.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh sizing/stagecheck.tcl ?-effort FILE? ?-lib DIR? ?-work DIR? ?-pending FILE?"
+    puts stderr "usage: tclsh sizing/stagecheck.tcl ?-effort FILE? ?-lib DIR? ?-work DIR? ?-pending FILE? ?-solution FILE?"
     exit 2
 }
 
-lassign [lace::options [dict create -effort build/sizing/effort.txt -lib lib -work build/sizing/stage -pending signoff/pending] $argv] settings names
+lassign [lace::options [dict create -effort build/sizing/effort.txt -lib lib -work build/sizing/stage -pending signoff/pending -solution build/sizing/solution.dict] $argv] settings names
 if {[llength $names]} {
     usage
 }
@@ -24,9 +24,9 @@ set failed [catch {
     set vdd [dict get $corner vdd]
     set model [lace::sizing::setup [dict get $settings -effort] [dict get $settings -lib] $cornerName]
 
-    # Size again, as size.tcl does, and predict the two stages of stage 1
-    puts "stagecheck: sizing at $cornerName"
-    set sizes [dict get [lace::sizing::solve $model] sizes]
+    # Read the sizes that size.tcl chose and predict the two stages of stage 1
+    set sizes [lace::sizing::derive $model [lace::sizing::readSolution [dict get $settings -solution]]]
+    puts "stagecheck: [dict get $settings -solution] at $cornerName"
     set table [lace::sizing::devices $model $sizes [dict get [lace::sizing::tree $model $sizes] inner]]
     set result [lace::sizing::path $model $sizes]
     set loads [lace::sizing::loads $model [dict get $result sizes]]

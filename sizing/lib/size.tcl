@@ -880,3 +880,49 @@ proc lace::sizing::listed {path key} {
     }
     return 0
 }
+
+# Solution text: the free sizes, for the checks that simulate the sized cells
+proc lace::sizing::solutionText {sizes} {
+    variable title
+    variable free
+    set lines [list $title]
+    foreach name [dict keys $free] {
+        lappend lines "$name [dict get $sizes $name]"
+    }
+    foreach name {pre1 pre2 nandP} {
+        lappend lines "$name [dict get $sizes $name]"
+    }
+    return [join $lines \n]\n
+}
+
+# Read a solution back, failing on a missing size, a repeated one or one that is no positive number
+proc lace::sizing::readSolution {path} {
+    variable free
+    if {![file exists $path]} {
+        error "no sizing solution $path"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set sizes [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "#"} {
+            continue
+        }
+        lassign $words name value
+        if {[llength $words] != 2 || ![string is double -strict $value] || $value <= 0} {
+            error "$path: unparsed row \"[string trim $line]\""
+        }
+        if {[dict exists $sizes $name]} {
+            error "$path: a second row for $name"
+        }
+        dict set sizes $name $value
+    }
+    foreach name [concat [dict keys $free] pre1 pre2 nandP] {
+        if {![dict exists $sizes $name]} {
+            error "$path has no size $name"
+        }
+    }
+    return $sizes
+}

@@ -227,4 +227,30 @@ test size-within-bad {a zero reference or a word fails} -body {
     list [catch {lace::effort::within 1 0 30}] [catch {lace::effort::within nan 100 30}]
 } -result {1 1}
 
+test size-solution {a solution reads back, and the sizes that follow from it are filled in} -body {
+    set sizes [lace::sizing::readSolution [file join $cases solution_good.dict]]
+    list [dict get $sizes stack1] [dict get $sizes nandP] [dict exists [lace::sizing::derive [testModel] $sizes] keeperL1]
+} -result {1.46 1.15 1}
+
+foreach {name file pattern} {
+    missing absent.dict {no sizing solution *}
+    short solution_short.dict {* has no size nandP}
+    negative solution_negative.dict {*unparsed row "hsP -3.02"}
+    twice solution_twice.dict {*a second row for tgN}
+} {
+    test size-solution-$name "a bad solution fails: $name" -body {
+        lace::sizing::readSolution [file join $cases $file]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test size-solution-roundtrip {the written solution reads back unchanged} -body {
+    set sizes [lace::sizing::readSolution [file join $cases solution_good.dict]]
+    set path [file join $project build sizing tests solution.dict]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel [lace::sizing::solutionText $sizes]
+    close $channel
+    expr {[lace::sizing::readSolution $path] eq $sizes}
+} -result 1
+
 cleanupTests

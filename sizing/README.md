@@ -133,7 +133,7 @@ The stage-1 clock pin comes to 6.35 fF on LHGEN4_X1 and 6.94 fF on LTGEN4_X1, ab
 
 ### Checks
 
-sizing/stagecheck.tcl sizes the cells again, writes the deepest path of LHGEN4_X1 into INVHS_X1 and NAND2HS_X1 from the sized netlists, loads h4 with the model's load, drives CLK with the benches' 100 ps ramp and compares each stage with the model at the slow corner. The bound is 30%.
+sizing/stagecheck.tcl reads the sizes that size.tcl chose (build/sizing/solution.dict), writes the deepest path of LHGEN4_X1 into INVHS_X1 and NAND2HS_X1 from the sized netlists, loads h4 with the model's load, drives CLK with the benches' 100 ps ramp and compares each stage with the model at the slow corner. The bound is 30%.
 
 | figure | model (ps) | ngspice (ps) | error |
 |---|---|---|---|
@@ -149,7 +149,7 @@ The tests in sizing/tests cover the fit, the reader, the model's hand values, th
 
 | command | what it does |
 |---|---|
-| `make sizing` | measures the effort table (50 decks, about a minute on eight cores) and writes the sizing table, the path report and a sized netlist of every cell in build/sizing/netlists/ |
+| `make sizing` | measures the effort table (50 decks, about a minute on eight cores) and writes the sizing table, the path report, the chosen sizes for the stage check and a sized netlist of every cell in build/sizing/netlists/ |
 | `make sizings` | copies the three tables into sizing/ |
 | `make check-sizing` | runs the tests, sizing/effortcheck.tcl and sizing/stagecheck.tcl |
 
