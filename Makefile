@@ -51,6 +51,7 @@ extract: $(CELLS:%=build/extracted/%.spice)
 -include block/block.mk
 -include sizing/sizing.mk
 -include drc/drc.mk
+-include benches/benches.mk
 
 # Time each step of the check, for the budget in the README
 timed = start=$$(date +%s); $(2) || exit 1; echo "== step time: $(1) took $$(( $$(date +%s) - start )) s"
@@ -69,6 +70,7 @@ check:
 	@$(call timed,characteriser tests,$(MAKE) --no-print-directory check-char)
 	@$(call timed,block tests,$(MAKE) --no-print-directory check-block)
 	@$(call timed,sizing tests,$(MAKE) --no-print-directory check-sizing)
+	@$(call timed,bench tests,$(MAKE) --no-print-directory check-benches)
 	@$(call timed,sign-off,$(MAKE) --no-print-directory signoff)
 
 signoff:
