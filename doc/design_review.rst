@@ -15,11 +15,14 @@ cells INV_X1, INVHS_X1 and LHGEN4_X1, the characteriser, stage 1 of the
 sign-off in CI, the logical-effort study of the kit's inv_1, nand2_1 and
 nor2_1, and the sizing script with its committed table (sizing/README.md).
 The charge-sharing, hold, contention and evaluate benches (benches/README.md)
-run on LHGEN4_X1 and pass its rows, so where a row below names a
-``lace:spec`` entry of those benches, that entry now holds only the cells that
-are not drawn yet. The keeper faults of LHGEN4_X1 are planted:
-keeper_deleted is caught by the hold row, and keeper_halved_lhgen4 is not
-caught and is listed. Where the covering part is not built yet, the row names the entry of the
+run on LHGEN4_X1 with its loads in the adder, and the charge-sharing bench
+runs the worst sequences of the project's own search (benches/search.md). The
+cell passes every row but evaluate, which it misses at the slow corner once
+the bench carries the four-bit hop and times q4. So where a row below names a
+``lace:spec`` entry of those benches, that entry now holds the cells that are
+not drawn yet and the evaluate row of LHGEN4_X1. The keeper faults of
+LHGEN4_X1 are planted and caught: keeper_deleted by the hold row and
+keeper_halved_lhgen4 by the recovery row of the charge-sharing bench. Where the covering part is not built yet, the row names the entry of the
 pending list that holds it until the part is built and passes. When you build
 or change a part, look it up here to see which finding it answers and which
 check must pass before you drop its pending entry.
@@ -502,3 +505,152 @@ Three faults in the work orders were mended before filing. The load of
 LHGEN4_X1 left out NAND2HS_X1 at bits 4 to 11, each keeper fault named two rows
 where a fault entry names one, and the LHGEN4_X1 order started from a
 high-skew design with INV_X1 as its static half.
+
+Findings after the first dynamic cell
+=====================================
+
+Findings 29 to 33 came once LHGEN4_X1 was drawn, extracted and benched. Its
+figures were checked again with decks written apart from the project's, a
+search of charge-sharing sequences was run on the extracted cell, and two
+probes at the slow corner tried the cells that come next against their rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 29
+     - The stage-1 benches loaded h4 with two NMOS gates for each DAO21_X2
+       input and no wire, while each input is one gate and h4 carries about
+       6 fF of wire and the four-bit hop. The worst real load of h4 is at
+       bit 3. On the extracted LHGEN4_X1 at the slow corner the bench gave
+       468 ps, the bits 8 to 11 load 466 ps and the bit 3 load 473 ps, all
+       without the hop.
+     - high
+     - Every stage-1 bench carries the bit 3 and the bits 8 to 11 loads side
+       by side, with the hop and with q4 timed as a static-half output, and
+       reports the worst. Each input of a cell not drawn yet is the gates of
+       the sizing table on that pin.
+     - The evaluate, charge_share, hold and contention benches with
+       benches/loads.sp, and the test that holds that file to the table
+       (benches/README.md). The evaluate row now misses at the slow corner
+       and is held by ``lace:spec:evaluate_LHGEN4`` with the figure of each
+       copy, for the sizing pass.
+   * - 30
+     - The charge-sharing neighbour fell at the moment the late inputs rose,
+       which lifted the node and hid most of its own dip, so the bench left
+       Y above 90% of VDD. A search with the neighbour placed where the
+       sequence alone leaves Y lowest took Y to about 83% and the recovery
+       to about 730 ps at slow, and past 1000 ps with the keeper halved.
+     - high
+     - A search of the project's own, outside CI with a fixed seed and
+       count, finds each cell's worst sequences, and the bench runs them
+       with the neighbour at the moment where the sequence alone leaves Y
+       lowest within the first 400 ps of evaluate.
+     - The charge-sharing search (benches/search.md) and the sequences it
+       put into the charge_share bench. At the slow corner they take Y to
+       81.0% of VDD and the recovery to 788 ps on the drawn cell, and to
+       1176 ps with the keeper halved, so the fault keeper_halved_lhgen4 is
+       caught by the charge_share_LHGEN4_recovery row.
+   * - 31
+     - The first sizing table's DAO21_X2 and AOI21HS_X1 took 355 ps for
+       stage 2 on a 60 µm yn wire, against 280. The slowest input of
+       DAO21_X2 was A2, and the recovery after charge sharing came 885 ps
+       after CLK.
+     - high
+     - DAO21_X2 precharges its A1-A2 node and may give A2 and the foot two
+       fingers, and AOI21HS_X1 puts B next to VDD. The evaluate_DAO21 row
+       counts from whichever input is slowest last and ends at the
+       AOI21HS_X1 of bit i+8.
+     - The evaluate_DAO21 and charge_share_DAO21 rows and the fault
+       keeper_halved_dao21. Not built yet, held by
+       ``lace:spec:evaluate_DAO21``, ``lace:spec:charge_share_DAO21_*``,
+       ``plan:cell:DAO21_X2`` and ``plan:fault:keeper_halved``.
+   * - 32
+     - The first sizing table's LSUM_X1 took 247 ps when S falls, against
+       160, because its select needs an inverted H that the model left off
+       the path.
+     - high
+     - LSUM_X1 forms G = !(H & (AP | BP)) with an OAI21 and selects with a
+       pass gate and a tristate inverter, so H needs no inverter.
+     - The sum stage of the sizing model and the adder_evaluate row. Not
+       built yet, held by ``plan:cell:LSUM_X1``, ``lace:spec:adder_*`` and
+       ``miss:review:evaluate_path_budget``.
+   * - 33
+     - The sizing model put 83 ps in INVHS_X1 where ngspice gave 190, and
+       missed stage 2 and the sum by 75 and 87 ps.
+     - medium
+     - The model gains an input-slope term and the new topologies, and every
+       stage of the critical path is held within its 30% bound before its
+       table is used for a new cell.
+     - The stage check of the sizing model. Held by
+       ``miss:sizing:stage_model``.
+
+Findings on the plan after the first dynamic cell
+=================================================
+
+Findings 34 to 38 came from a reading of the plan with findings 29 to 33,
+the locked files and the project as it stood, with short decks on the
+extracted LHGEN4_X1 at the slow corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 34
+     - The characterised clock pins are heavier than the 3.6 fF of the
+       first tree estimate (LHGEN4_X1 5.4 fF at slow, DAO21_X2 about 6 fF
+       with a two-finger foot). With a buffer in front of the leaves the
+       latency came to 326 to 342 ps and the stage-2 leaves to 103 to 111 ps
+       of slew, against 300 and 100.
+     - high
+     - The sizing study sizes the tree from the characterised pin loads, and
+       the CLK port may drive the leaves directly with its load stated.
+     - The adder_clock_latency and adder_clock_slew rows. Not built yet,
+       held by ``lace:spec:adder_*``, ``plan:cell:CKBUF_X8`` and
+       ``plan:cell:CKBUF_X4``.
+   * - 35
+     - h4 also crosses four bits to the A2 input of yn(i+4), 9 to 18 fF that
+       no bench carried, which brings stage 1 to 487 to 513 ps.
+     - high
+     - The stage-1 loads carry the hop at 9 fF, half the eight-bit yn wire,
+       until the routed adder gives its own.
+     - The stage-1 benches with benches/loads.sp. With the hop the drawn
+       cell gives 498.0 ps at bit 3 at slow, held by
+       ``lace:spec:evaluate_LHGEN4`` for the sizing pass.
+   * - 36
+     - q4 = NAND2HS_X1(hn4, tn4) drives xn(j+4) across the same hop and is
+       the last stage-1 output, but no row timed it and the window of
+       DAO21_X2 ended at 480 ps.
+     - medium
+     - q4 is a stage-1 output timed under the stage-1 rows, and the window
+       of DAO21_X2 runs to the latest stage-1 output.
+     - The stage-1 benches time q4 as a static-half output (530.1 ps at
+       slow, held by ``lace:spec:evaluate_LHGEN4``). The window of DAO21_X2
+       is not built yet, held by ``lace:spec:charge_share_DAO21_*``.
+   * - 37
+     - The sum is a static function of the operands, so an operand that
+       changes when the CLK pin falls reaches s before the capture at the
+       falling clock pins, and nothing held the operands.
+     - high
+     - The ports hold their operands until 300 ps after the falling CLK
+       pin, and the timing check reports the earliest change of s against
+       the latest capture.
+     - The hold figure of the timing bench. Not built yet, held by
+       ``plan:check:adder_timing``.
+   * - 38
+     - LTGEN4_X1 was ordered before the second pass of the sizing model, so
+       it would be drawn from a table that the model's own 30% rule does
+       not trust.
+     - medium
+     - The second pass comes first in the order of work.
+     - The order of work. LTGEN4_X1 is held by ``plan:cell:LTGEN4_X1``.

@@ -4,26 +4,68 @@ The benches are ngspice decks that the sign-off runs on the extracted cells at e
 
 Every bench drives CLK with a ramp of 100 ps from 20 to 80% and keeps the input rule of the adder: a data input falls only while CLK is low, and rises during evaluate only within the cell's arrival window, 0 to 100 ps after CLK at 50% for a first-stage cell.
 
-## Load
+## Loads
 
-Each dynamic cell carries its load in the adder. NAND2HS_X1 and DAO21_X2 are not drawn yet, so their inputs are written as devices at the widths of sizing/sizes.txt.
+Each stage-1 bench runs LHGEN4_X1 in two places of the adder, each with INVHS_X1 as its static half, and reports the worst of them. The copies and the loads they carry are written once in benches/loads.sp, which every deck includes.
 
-| cell | load |
-|---|---|
-| LHGEN4_X1 | INVHS_X1 driving three DAO21_X2 inputs (two 1.71 um NMOS gates each), NAND2HS_X1 with its other input high and one DAO21_X2 input on its output, and 5 fF of wire on Y |
+| copy | hn4 (Y) carries | the static half drives |
+|---|---|---|
+| stage1_bit3 | INVHS_X1 and 5 fF | h4(3): the A2 input of the DAO21_X2 of yn(7), the H input of LSUM_X1 at bit 4, the INV_X4 of yn'(3), 6 fF of local wire and the 9 fF hop |
+| stage1_bit8 | INVHS_X1, the A input of NAND2HS_X1 and 5 fF | h4(i): the B inputs of the DAO21_X2 of yn(i) and xn(i), the A2 input of yn(i+4), 6 fF and the hop |
+| stage1_bit8, q4 | as above | q4(i): the A2 input of the DAO21_X2 of xn(i+4) and the hop |
+
+The q4 load is not a copy of its own. At bits 8 to 11, hn4 drives INVHS_X1 and NAND2HS_X1 at once, so one copy carries both loads, with tn4 held high so that q4 follows hn4, and the benches measure h4 and q4 on it as two static-half outputs.
+
+The hop is the wire across four bits, taken as half the eight-bit yn wire until the routed adder gives its own length. It is lumped at the far gate, and wire resistance is left out. DAO21_X2, LSUM_X1, INV_X4 and NAND2HS_X1 are not drawn yet, so each input is written as the gates of sizing/sizes.txt that face that pin, one gate per device, with drain and source on the device's rail. NAND2HS_X1 is written whole, because q4 is its output. benches/tests/loads.test holds every device of loads.sp to the sizing table, so a change of the table fails the test until the loads follow. Once a cell is drawn, its own pin takes the place of its stand-in.
+
+Each copy gives LHGEN4_X1 a supply of its own (VCELL), which the contention bench measures and the other benches tie to VDD.
 
 ## Cases
 
 | bench | LHGEN4_X1 case | figures |
 |---|---|---|
-| charge_share | A first evaluate discharges the inner nodes, every input falls in the precharge after it, and in the second evaluate the upper inputs rise 0 ps and 100 ps after CLK while a neighbour falls from VDD to 0 in 50 ps through 4 fF onto Y. Three sequences run: A1 alone with A2 and A3 high (after the deep path discharged n1, n2 and m3), A0, B1, A2 and A3 together (after the B inputs discharged m0 to m3), and A0, A1, A2 and A3 together | LHGEN4_X1_out_pct, the highest static-half output, and LHGEN4_X1_recovery_ps, the last time Y comes back above 90% after CLK at 50%, with a node still low 2.8 ns after CLK read as 2.8 ns. LHGEN4_X1_node_low_pct and LHGEN4_X1_q4_pct (the NAND2HS_X1 output) are reported |
-| hold | CLK stopped high for 10 us after 1 ns of precharge, in the two states where every branch of the stack has one device off (the A inputs off, or the B inputs off) | LHGEN4_X1_node_pct, the lowest Y, and LHGEN4_X1_out_pct, the highest static-half output |
-| contention | every input high through 2 ns of precharge, with the cell on a supply of its own | LHGEN4_X1_precharge_ua, its current averaged over the last 0.5 ns |
-| evaluate | A1, A2, A3 and B3 high with A0 high and B0 low, set during precharge | LHGEN4_X1_ps, CLK at 50% to the static-half output at 50% |
+| charge_share | Two cycles. The first evaluate discharges inner nodes, inputs fall early or late in the precharge after it, and in the second evaluate inputs rise after CLK with no path to ground while a neighbour falls from VDD to 0 in 50 ps through 4 fF onto Y. Every sequence runs on both copies. The three first sequences are below, and the worst sequences of the charge-sharing search follow them from benches/sequences.sp | LHGEN4_X1_out_pct, the highest static-half output (h4 and q4), and LHGEN4_X1_recovery_ps, the last time Y comes back above 90% after CLK at 50%, with a node still low 2.8 ns after CLK read as 2.8 ns. The figures of each copy and LHGEN4_X1_node_low_pct, the lowest Y, are reported |
+| hold | CLK stopped high for 10 us after 1 ns of precharge, in the two states where every branch of the stack has one device off (the A inputs off, or the B inputs off), on both copies | LHGEN4_X1_node_pct, the lowest Y, and LHGEN4_X1_out_pct, the highest static-half output |
+| contention | every input high through 2 ns of precharge, on both copies | LHGEN4_X1_precharge_ua, the larger current of the two cells averaged over the last 0.5 ns |
+| evaluate | A1, A2, A3 and B3 high with A0 high and B0 low, set during precharge | LHGEN4_X1_ps, CLK at 50% to the slowest static-half output at 50%, and LHGEN4_X1_bit3_ps, LHGEN4_X1_bit8_ps and LHGEN4_X1_q4_ps for each output |
+
+The first three charge-sharing sequences raise their late inputs 0 ps and 100 ps after CLK, with the neighbour falling as they rise:
+
+| sequence | first evaluate | second evaluate | what shares charge |
+|---|---|---|---|
+| 1 | A2, A3 and B3 high, B3 falls early in the precharge | A1 rises, A2 and A3 stay high | little: the deep path discharges n1, n2 and m3, and the precharge refills m2, m3, n1 and n2 through A2, A3 and the inner precharge |
+| 2 | B0, B2 and B3 high, all fall early | A0, B1, A2 and A3 rise together | m0, m2 and m3, discharged through B0, B2 and B3. B1 is low in the first evaluate, so it never discharges m1 |
+| 3 | B0, B1, B2 and B3 high, all fall early | A0, A1, A2 and A3 rise together | m0 to m3 |
+
+These sequences leave Y above 90% of VDD, because the neighbour falls while the rising inputs lift Y through their gate overlap.
+
+## Charge-sharing search
+
+benches/search.tcl looks for the sequences that take Y lowest and keep it down longest. It is a study outside CI. You run it with `make -j2 search`, which takes about 40 minutes on eight cores, and it writes benches/search.md and benches/sequences.sp. The charge_share bench includes the second file.
+
+The search draws two-cycle sequences from a fixed seed (SEARCH_SEED, 1) and keeps SEARCH_COUNT (300) distinct ones. Each of the eight inputs rises in the first evaluate or stays low, an input that is high then either stays high or falls early (centred 142 ps after CLK falls through 50%) or late (centred 158 ps before CLK rises through 50%), and an input that is low in the precharge may rise 0, 50 or 100 ps after CLK at 50% in the second evaluate. A sequence is kept only if some input rises in the second evaluate and the second evaluate ends with no path to ground. The timing of both cycles is that of benches/charge_share.sp.
+
+Each sequence runs twice on the extracted cell at one corner, with both load copies in one deck. The first run holds the neighbour high and finds the moment of the lowest Y of each copy within the first 400 ps after CLK. The second run lets each copy's neighbour fall at that moment, centred on it, and measures the lowest Y, the highest static-half output and the recovery. The search runs at slow_1p08V_125C and typ_1p20V_25C, with the cell as drawn and with its keeper halved by the patch of the fault keeper_halved_lhgen4, applied to a copy of the project and extracted there.
+
+In the first run, Y often sits above VDD after the inputs rise, lifted by their gate overlap, and falls back slowly. Its lowest point within the window is then at the end of the window, so the neighbour falls about 400 ps after CLK, and the recovery of such a sequence counts those 400 ps.
+
+An input reads first/fall/second in benches/search.md: its rise in the first evaluate (ps after CLK at 50%), its fall in the precharge (e or l) and its rise in the second evaluate, with - for no edge.
+
+The report takes, for each corner and keeper, the sequence with the lowest Y and the one with the latest recovery, each once, and writes them into benches/sequences.sp on both copies. Each copy's neighbour falls at the moment that the search found on the cell as drawn, at the slow corner where VDD is below 1.14 V and at the typical corner otherwise. A corner added later takes the typical moments until the search is run there.
+
+The bench is the search's second simulation. Its deck is written by another procedure and run by the sign-off, and it computes its figures in ngspice rather than in Tcl. In the CI run named in the README it agreed with the search on these figures:
+
+| figure | copy, sequence | corner | search | bench |
+|---|---|---|---|---|
+| lowest Y (% of VDD) | bit 3, 163 | slow_1p08V_125C | 80.97 | 80.97 |
+| recovery (ps) | bit 3, 22 | slow_1p08V_125C | 788.1 | 788.1 |
+| recovery (ps) | bit 3, 166 | typ_1p20V_25C | 639.3 | 639.3 |
+
+With the keeper halved, the bench run once at the slow corner on the extracted cell of the search's copy gave 1176 ps of recovery for sequence 163 on bit 3, against 1197 ps in the search. The bench lets the neighbour fall at the intact cell's moment (377.8 ps after CLK), and the search at the halved cell's own (399.8 ps), so the bench's figure is the earlier one. Both are past the 1000 ps row, and the sign-off's fault keeper_halved_lhgen4 catches the halved keeper there.
 
 ## Checks of the benches
 
-Each deck was run once at the slow corner with the part it judges removed from a copy of the extracted LHGEN4_X1 netlist. These runs are not repeated in CI.
+Each deck was run once at the slow corner with the part it judges removed from a copy of the extracted LHGEN4_X1 netlist, before the loads of benches/loads.sp and the searched sequences were added. These runs are not repeated in CI.
 
 | deck | change | result |
 |---|---|---|
