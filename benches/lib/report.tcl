@@ -33,7 +33,7 @@ proc lace::search::moment {rows index copy} {
     error "no row for sequence $index on $copy"
 }
 
-# Check that every set ran the same sequences, and split each label into its corner and keeper
+# Check that each set is named CORNER_intact or CORNER_halved and that all ran the same sequences
 proc lace::search::Sets {sets} {
     if {![dict size $sets]} {
         error "no search results"

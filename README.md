@@ -10,7 +10,7 @@ The plan is in the architecture document that the project is built from, and the
 |---|---|---|---|
 | INV_X1 | 3 | Y = !A, the unit inverter (NMOS 0.74/0.13, PMOS 1.12/0.13) | drawn, characterised at two corners |
 | INVHS_X1 | 4 | Y = !A, the high-skew static half of stage 1 (NMOS 1.10/0.13, PMOS 3.36/0.13 in two fingers) | drawn, characterised at two corners |
-| LHGEN4_X1 | 16 (38.71 um2) | Y = !(CLK & (A0&B0 \| A1&B1 \| (A1\|B1)&A2&B2 \| (A1\|B1)&(A2\|B2)&A3&B3)), the footed domino H(i:i-3) of stage 1, with keeper and inner-node precharge | drawn, characterised at two corners; its own benches are not written yet |
+| LHGEN4_X1 | 16 (38.71 um2) | Y = !(CLK & (A0&B0 \| A1&B1 \| (A1\|B1)&A2&B2 \| (A1\|B1)&(A2\|B2)&A3&B3)), the footed domino H(i:i-3) of stage 1, with keeper and inner-node precharge | drawn, characterised at two corners, judged by its benches with its loads in the adder |
 | TAP | 2 | NWell and substrate ties | drawn |
 | FILL1 | 1 | rails and wells | drawn |
 | FILL2 | 2 | rails and wells | drawn |
@@ -21,15 +21,24 @@ The INV_X1 PMOS is 1.5 times as wide as its NMOS, which balances rise and fall a
 
 ## Stage 1 of the adder
 
-LHGEN4_X1 forms !H(i:i-3) on its dynamic node Y, and INVHS_X1 turns it into h4(i). The block in block/ routes stage 1 of the 16-bit adder from these cells, and an Icarus testbench checks it on every operand pair of bits 0 to 7 and 20,000 random vectors (block/README.md). The benches in benches/ judge LHGEN4_X1 with its load in the adder at both corners. In the sign-off of the CI run named below it gave:
+LHGEN4_X1 forms !H(i:i-3) on its dynamic node Y, and INVHS_X1 turns it into h4(i). The block in block/ routes stage 1 of the 16-bit adder from these cells, and an Icarus testbench checks it on every operand pair of bits 0 to 7 and 20,000 random vectors (block/README.md).
 
-| row | figure | limit |
-|---|---|---|
-| evaluate, CLK to h4 through the deepest path | 468.4 ps at slow_1p08V_125C, 297.0 ps at typ_1p20V_25C | 480 ps |
-| charge sharing, static-half peak | 0.036% of VDD | 10% |
-| charge sharing, Y back above 90% after CLK | 0.9 ps, because Y never falls below 90% | 1000 ps |
-| hold, lowest Y over 10 us with CLK high | 99.98% of VDD | at least 90% |
-| contention, supply current late in precharge | 0.0036 uA | 5 uA |
+The benches in benches/ judge LHGEN4_X1 with its worst loads in the adder, side by side: h4 at bit 3, and h4 and q4 at bits 8 to 11, each with the four-bit hop (benches/README.md). The charge-sharing bench runs the worst sequences that the project's charge-sharing search found (benches/search.md). In the sign-off of the CI run named below the cell gave:
+
+| row | slow_1p08V_125C | typ_1p20V_25C | limit |
+|---|---|---|---|
+| evaluate, CLK to h4 at bit 3 | 498.0 ps | 315.1 ps | |
+| evaluate, CLK to h4 at bits 8 to 11 | 496.3 ps | 313.0 ps | |
+| evaluate, CLK to q4 at bits 8 to 11 | 530.1 ps | 333.8 ps | |
+| evaluate, slowest output | 530.1 ps, missed | 333.8 ps | 480 ps |
+| charge sharing, static-half peak (q4) | 0.171% of VDD | 0.117% of VDD | 10% |
+| charge sharing, lowest Y | 80.97% of VDD | 81.79% of VDD | |
+| charge sharing, Y back above 90% after CLK | 788.1 ps | 639.3 ps | 1000 ps |
+| hold, lowest Y over 10 us with CLK high, at -40, 25 and 125 C | 99.99% of VDD or more | 99.975% of VDD or more | at least 90% |
+| hold, highest static-half output | 0.0004% of VDD or less | 0.0020% of VDD or less | 10% |
+| contention, supply current late in precharge, at -40, 25 and 125 C | 0.00045 uA or less | 0.0036 uA or less | 5 uA |
+
+The evaluate row misses at the slow corner once the bench carries the hop and times q4, and it stands on the open list (lace:spec:evaluate_LHGEN4) for the second pass of the sizing model, which finds the drive for that load. With its keeper halved, the cell recovers from the searched charge sharing in 1176 ps at slow_1p08V_125C, so the sign-off's fault keeper_halved_lhgen4 is caught.
 
 Each cell lives in cells/NAME/. The xschem schematic NAME.sch is the source of truth. Its exported netlist is committed in netlist/, and the Magic script NAME.tcl draws the layout from the widths and lengths in that netlist. LEF is written by Magic and committed in lef/. Liberty for typ_1p20V_25C and slow_1p08V_125C is in lib/, characterised by char/ on the netlists that `signoff extract` writes. The Verilog models in verilog/ take their specify delays from the typical Liberty. GDS, extracted netlists and every other build output stay in build/ and are never committed.
 
@@ -42,6 +51,7 @@ You need the machine's tools on PATH (xschem, Magic, ngspice, KLayout, OpenROAD,
 | `make` | builds every view of every cell and the routed block |
 | `make check` | runs the project's tests and `signoff run signoff/lace.toml` |
 | `make sizing` | measures the kit's logical effort and writes the sizing table |
+| `make -j2 search` | runs the charge-sharing search of LHGEN4_X1 (about 40 minutes, outside `make check`) and writes benches/search.md and benches/sequences.sp |
 
 `make netlists`, `make lefs` and `make sizings` copy a fresh netlist, LEF or sizing table into the committed folders after you change a schematic, a layout or the sizing script. The sign-off compares the committed LEF with the one just built.
 
@@ -49,43 +59,46 @@ You need the machine's tools on PATH (xschem, Magic, ngspice, KLayout, OpenROAD,
 
 ## Step times
 
-The times below come from `.ci/run` on a clean clone of commit fc8656c on this eight-core machine. The sign-off runs its checks side by side, so their times overlap and the sign-off step is the wall time of the whole run. The budget is 60 minutes on two cores, about 20 minutes on eight.
+The times below come from `.ci/run` on a clean clone of commit b309c27 on this eight-core machine. The sign-off runs its checks side by side, so their times overlap and the sign-off step is the wall time of the whole run. The budget is 60 minutes on two cores, about 20 minutes on eight.
 
 | step | time (s) |
 |---|---|
-| cell views (xschem netlists, Magic layout and LEF) | 2 |
-| extraction (`signoff extract`, six cells) | 10 |
-| characterisation (two corners, both Liberty files and the Verilog models) | 347 |
-| logical effort and sizing (50 decks at two corners, the direct FO4 chains, then the sizing search) | 93 |
-| routed block (stage 1 of the adder, OpenROAD and KLayout at 60% utilisation) | 44 |
-| wide-metal spacing (its tests, every cell and the routed block) | 22 |
+| cell views (xschem netlists, Magic layout and LEF) | 1 |
+| extraction (`signoff extract`, six cells) | 9 |
+| characterisation (two corners, both Liberty files and the Verilog models) | 273 |
+| logical effort and sizing (50 decks at two corners, the direct FO4 chains, then the sizing search) | 60 |
+| routed block (stage 1 of the adder, OpenROAD and KLayout at 60% utilisation) | 26 |
+| wide-metal spacing (its tests, every cell and the routed block) | 18 |
 | template tests | 0 |
-| characteriser tests, fanout-of-4, kit, energy and grid checks | 114 |
-| block tests and the Icarus check of stage 1 | 22 |
-| sizing tests, effort check results and stage-1 comparison | 3 |
-| sign-off, whole run | 239 |
-| `make check` in all | 896 |
+| characteriser tests, fanout-of-4, kit, energy and grid checks | 83 |
+| block tests and the Icarus check of stage 1 | 15 |
+| sizing tests, effort check results and stage-1 comparison | 2 |
+| bench tests (the bench loads against the sizing table, and the tests of the charge-sharing search) | 0 |
+| sign-off, whole run | 254 |
+| `make check` in all | 741 |
 
 | sign-off check | time (s) |
 |---|---|
 | lock | 0 |
-| lef | 0 |
-| original | 1 |
+| original | 0 |
+| lef | 1 |
 | rebuilt | 1 |
-| lvs | 2 |
-| pex | 2 |
-| liberty | 4 |
-| routed | 16 |
-| drc | 17 |
-| abutment | 41 |
-| logic | 48 |
-| arcs | 58 |
-| spec | 79 |
+| pex | 1 |
+| lvs | 1 |
+| liberty | 2 |
+| drc | 10 |
+| routed | 11 |
+| abutment | 31 |
+| logic | 36 |
+| arcs | 49 |
+| spec | 91 |
 | goals | 0 |
-| faults | 158 |
+| faults | 162 |
 
-Characterisation is the longest step. Of its 1,137 decks, 1,024 are the leakage states of LHGEN4_X1, one operating point each.
+Characterisation is the longest step. Of its 1,137 decks, 1,024 are the leakage states of LHGEN4_X1, one operating point each. The charge-sharing search of the benches takes about 40 minutes on eight cores and is not part of `make check`.
+
+The same 1,137 characterisation decks took 347 s in the earlier run of fc8656c, so a step's time on this machine can vary by about a fifth from one run to the next.
 
 ## Sign-off status
 
-The run above ended SIGNOFF OPEN. The checks spec, goals and faults stay open on rows that the locked list allows: the spec rows of LTGEN4_X1 and DAO21_X2, which are not drawn yet, the rows of the routed 16-bit adder, which is not built yet, the area goal of LTGEN4_X1, and the fault keeper_halved_lhgen4, which LHGEN4_X1 does not catch while it meets its rows. Every other check passed, LHGEN4_X1's own spec rows among them. The project's own misses (the sizing model's path over its budget and its stage-1 split against ngspice, and INV_X1's rise against the kit's Liberty) stand on the open list under miss.
+The run above ended SIGNOFF OPEN. The checks spec and goals stay open on rows that the locked list allows: the spec rows of LTGEN4_X1 and DAO21_X2, which are not drawn yet, the rows of the routed 16-bit adder, which is not built yet, the evaluate row of LHGEN4_X1, which misses at the slow corner with the adder's loads, and the area goal of LTGEN4_X1. Every other check passed, the other spec rows of LHGEN4_X1 and every fault among them. The project's own misses (the sizing model's path over its budget and its stage-1 split against ngspice, and INV_X1's rise against the kit's Liberty) stand on the open list under miss.
