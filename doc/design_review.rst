@@ -124,8 +124,10 @@ the build machine.
        not weakened to catch it.
      - The faults keeper_halved_lhgen4 and keeper_halved_dao21 against the
        charge-sharing recovery rows of LHGEN4_X1 and DAO21_X2 (finding 19).
-       Not built yet, held by ``plan:fault:keeper_halved`` and
-       ``lace:spec:charge_share_*``.
+       keeper_halved_lhgen4 is planted and caught, since the bench runs the
+       searched sequences (finding 30). keeper_halved_dao21 is not built
+       yet, held by ``plan:fault:keeper_halved`` and
+       ``lace:spec:charge_share_DAO21_*``.
    * - 7
      - Vertical Metal2 power straps cover the only pin-access layer. A cell
        placed under one loses its pin access (DRT-0073) and the net stays
@@ -357,8 +359,9 @@ design space of LHGEN4_X1 at the slow corner, and changed the budget again.
        stage-1 output for DAO21_X2. The charge-sharing bench runs at both
        ends of the window. The halved keeper is also planted in DAO21_X2.
      - The charge-sharing rows and the faults keeper_halved_lhgen4 and
-       keeper_halved_dao21. Not built yet, held by
-       ``lace:spec:charge_share_*`` and ``plan:fault:keeper_halved``.
+       keeper_halved_dao21. LHGEN4_X1 runs at both ends of its window and
+       its fault is caught. DAO21_X2 is not built yet, held by
+       ``lace:spec:charge_share_DAO21_*`` and ``plan:fault:keeper_halved``.
    * - 20
      - s(16) passed LSUM_X1 and then BUF_X2, outside the 1 ns budget. With
        every row met exactly it arrived at 1004 to 1051 ps (a kit buf_2 at
