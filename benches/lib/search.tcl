@@ -7,8 +7,8 @@ namespace eval lace::search {
 
     # Two cycles as in benches/charge_share.sp, in ns
     variable ramp 0.166667
-    variable firstClock [expr {1.0 + 0.166667 / 2}]
-    variable secondClock [expr {4.0 + 0.166667 / 2}]
+    variable firstClock [expr {1.0 + $ramp / 2}]
+    variable secondClock [expr {4.0 + $ramp / 2}]
     variable early 3.225
     variable late 3.925
     variable edge 0.050
@@ -225,7 +225,7 @@ proc lace::search::worst {rows column} {
         error "no row to pick the worst $column from"
     }
     set least [string match low* $column]
-    set best -1
+    set values {}
     set index 0
     foreach row $rows {
         if {![dict exists $row $column]} {
@@ -235,15 +235,11 @@ proc lace::search::worst {rows column} {
         if {![string is double -strict $value]} {
             error "row $index has $column = \"$value\", not a number"
         }
-        if {$best < 0 || ($least ? $value < $bestValue : $value > $bestValue)} {
-            set best $index
-            set bestValue $value
-        }
+        lappend values [expr {$least ? -$value : $value}]
         incr index
     }
-    return $best
+    return [lace::table::largest $values]
 }
-
 
 proc lace::search::writeRows {path rows title} {
     variable columns
