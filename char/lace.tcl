@@ -27,22 +27,59 @@ proc lace::options {defaults words} {
     return [list $settings $names]
 }
 
-# Whether the open list holds a row under this key
-proc lace::listed {path key} {
+# List the keys of the open list's rows that match a glob pattern
+proc lace::rows {path pattern} {
     if {![file exists $path]} {
         error "no open list $path"
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+    set keys {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] && [string index [lindex $words 0] 0] ne "#" && [lindex $words 0] eq $key} {
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "#"} {
+            continue
+        }
+        set key [lindex $words 0]
+        if {[string match $pattern $key]} {
             if {[llength $words] < 2} {
                 error "the row $key in $path gives no reason"
             }
-            return 1
+            lappend keys $key
         }
     }
-    return 0
+    return $keys
+}
+
+# Whether the open list holds a row under this key
+proc lace::listed {path key} {
+    return [expr {[llength [rows $path [string map {* \\* ? \\? [ \\[ ] \\]} $key]]] > 0}]
+}
+
+# Hold the rows that a check owns to its misses: every miss listed under its own key, nothing else
+#   owned is the glob pattern of the check's rows, keys every figure's key, missed the keys that miss.
+proc lace::reconcile {path owned keys missed} {
+    foreach key $missed {
+        if {$key ni $keys} {
+            error "the miss $key is not a figure of this check"
+        }
+    }
+    set listed [rows $path $owned]
+    set faults {}
+    foreach key $missed {
+        if {$key ni $listed} {
+            lappend faults "$key misses and is not in $path"
+        }
+    }
+    foreach key [lsort -unique $listed] {
+        if {$key ni $keys} {
+            lappend faults "$key in $path names no figure of this check"
+        } elseif {$key ni $missed} {
+            lappend faults "$key meets its bound, so it must leave $path"
+        }
+    }
+    if {[llength $faults]} {
+        error [join $faults "; "]
+    }
 }
