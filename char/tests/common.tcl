@@ -23,6 +23,18 @@ proc script {name args} {
     return [list $code $output]
 }
 
+# Run one of the characteriser's scripts and return {exit status, output}
+proc scriptStatus {name args} {
+    if {![catch {exec tclsh [file join $::project char $name] {*}$args 2>@1} output options]} {
+        return [list 0 $output]
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        error "$name did not exit: $code"
+    }
+    return [list [lindex $code 2] [string trimright [string map {"child process exited abnormally" ""} $output]]]
+}
+
 # Multiply every value of the named tables in a Liberty text
 proc scaleTables {text kinds factor} {
     set pattern [format {(?:%s) \([^)]*\) \{[^\}]*?values \(([^)]*)\)} [join $kinds |]]

@@ -5,7 +5,8 @@ source [file join $project char energycheck.tcl]
 
 set pct [dict get $defaults -pct]
 set cell [lace::liberty::cell [lace::liberty::read [file join $cases clocked.lib]] LHGEN4_X1]
-set inputs [lace::cell::inputs [lace::cell::load [file join $project char cells LHGEN4_X1.tcl]]]
+set description [lace::cell::load [file join $project char cells LHGEN4_X1.tcl]]
+set inputs [lace::cell::inputs $description]
 puts "energy bound: $pct%"
 
 # The B3 fall_power of clocked.lib is 7.3 fJ at its middle point, 80 ps and 5 fF
@@ -80,5 +81,64 @@ test energy-14 "a missing or garbled Liberty fails the script" {
     list [lindex $missing 0] [regexp {energycheck FAIL: no Liberty file} [lindex $missing 1]] \
         [lindex $garbled 0] [regexp {energycheck FAIL: .*unexpected} [lindex $garbled 1]]
 } {1 1 1 1}
+
+test energy-15 "a y_on of exactly 10% of VDD counts as fallen, and one just past it is refused" {
+    list [format %.4g [energy {q_on -5e-15 q_off -1e-15 y_on 0.12 y_off 1.19} 1.2]] \
+        [catch {energy {q_on -5e-15 q_off -1e-15 y_on 0.1201 y_off 1.19} 1.2} message] $message
+} {4.8e-15 1 {the output of the moved copy ends at 0.120 V, so it did not fall}}
+
+test energy-16 "a y_off of exactly 90% of VDD counts as held, and one just short of it is refused" {
+    list [format %.4g [energy {q_on -5e-15 q_off -1e-15 y_on 0.01 y_off 1.08} 1.2]] \
+        [catch {energy {q_on -5e-15 q_off -1e-15 y_on 0.01 y_off 1.0799} 1.2} message] $message
+} {4.8e-15 1 {the output of the still copy ends at 1.080 V, so the side state does not hold it high}}
+
+# Write the B3 twins of LHGEN4_X1 at the typical corner on the schematic netlist
+proc twinsDeck {netlist} {
+    lassign [middle $::table] slew load
+    set state [sideState $::when B3 $::inputs]
+    set ports [lace::cell::ports $netlist LHGEN4_X1]
+    return [twins [lace::corner::get typ_1p20V_25C] $netlist $::description $ports B3 $state $slew $load]
+}
+
+# Map each port of a copy's instance line to its node
+proc instance {lines copy} {
+    set line [lsearch -inline -glob $lines "x$copy *"]
+    set words [lrange $line 1 end-1]
+    set ports [lace::cell::ports [file join $::project netlist LHGEN4_X1.spice] LHGEN4_X1]
+    if {[llength $words] != [llength $ports]} {
+        error "x$copy has [llength $words] nodes for [llength $ports] ports"
+    }
+    set nodes {}
+    foreach port $ports node $words {
+        dict set nodes $port $node
+    }
+    return $nodes
+}
+
+test energy-17 "the twins share the side inputs and CLK, and only the moved copy's B3 moves" {
+    set lines [twinsDeck [file join $project netlist LHGEN4_X1.spice]]
+    set on [instance $lines on]
+    set off [instance $lines off]
+    puts "  xon:  $on\n  xoff: $off"
+    list [dict filter $on key {[AB]*} CLK] [dict filter $off key {[AB]*} CLK] [dict get $on Y] [dict get $off Y] \
+        [dict get $on VDD] [dict get $off VDD] [dict get $on VSS] [dict get $off VSS]
+} {{A0 A0 B0 B0 A1 A1 B1 B1 A2 A2 B2 B2 A3 A3 B3 B3 CLK CLK} {A0 A0 B0 B0 A1 A1 B1 B1 A2 A2 B2 B2 A3 A3 B3 0 CLK CLK} Y_on Y_off VDD_on VDD_off VSS VSS}
+
+test energy-18 "the twins drive the side state, the clock edge and then the B3 edge" {
+    set lines [twinsDeck [file join $project netlist LHGEN4_X1.spice]]
+    lmap input $inputs {lrange [lsearch -inline -glob $lines "v$input *"] 1 end}
+} {{A0 0 1.2} {B0 0 0.0} {A1 0 1.2} {B1 0 0.0} {A2 0 1.2} {B2 0 0.0} {A3 0 1.2} {B3 0 pwl(0 0 2.93333e-09 0 3.06667e-09 1.2)} {CLK 0 pwl(0 0 9.75e-10 0 1.025e-09 1.2)}}
+
+test energy-19 "in ngspice the moved twin falls and the still twin holds, on the schematic netlist" {
+    set folder [file join $scratch energy twins]
+    file delete -force $folder
+    file mkdir $folder
+    set netlist [file normalize [lace::measure::solvable [file join $project netlist LHGEN4_X1.spice] [file join $folder netlist.spice] 0.05]]
+    set deck [lace::spice::write $folder energy [join [twinsDeck $netlist] \n]]
+    set values [lace::spice::measures [lindex [lace::spice::run [list $deck]] 0] {q_on q_off y_on y_off} "the B3 twins"]
+    set joules [energy $values 1.2]
+    puts "  y_on [format %.3f [dict get $values y_on]] V, y_off [format %.3f [dict get $values y_off]] V, [format %.2f [expr {$joules * 1e15}]] fJ"
+    expr {$joules > 0}
+} 1
 
 cleanupTests

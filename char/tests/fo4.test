@@ -73,4 +73,18 @@ test fo4-8 "a garbled Liberty fails the script" {
     list [lindex $outcome 0] [regexp {fo4 FAIL: .*unexpected} [lindex $outcome 1]]
 } {1 1}
 
+set usage "usage: tclsh char/fo4.tcl ?-netlists DIR? ?-work DIR? ?-lib DIR? ?-corners NAMES? ?-pct P?"
+
+test fo4-9 "an unknown option stops the script with its usage" {
+    scriptStatus fo4.tcl -netlists $cases -speed 2
+} [list 2 $usage]
+
+test fo4-10 "an option without its value stops the script with its usage" {
+    scriptStatus fo4.tcl -netlists $cases -pct
+} [list 2 $usage]
+
+test fo4-11 "a stray word stops the script with its usage" {
+    scriptStatus fo4.tcl INV_X1
+} [list 2 $usage]
+
 cleanupTests

@@ -4,15 +4,29 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set small [caseText kit_small.lib]
 
-# Write the small library with its cell renamed and its delays scaled
-proc library {name cell {delay 1.0} {capacitance 0.003}} {
-    set text [string map [list "cell (INV)" "cell ($cell)" "capacitance : 0.003" "capacitance : $capacitance"] $::small]
-    return [scratchFile kit/$name [scaleTables $text {cell_rise cell_fall} $delay]]
+# Write the small library with its cell renamed and the named delay tables scaled
+proc library {name cell {delay 1.0} {kinds {cell_rise cell_fall}}} {
+    set text [string map [list "cell (INV)" "cell ($cell)"] $::small]
+    return [scratchFile kit/$name [scaleTables $text $kinds $delay]]
 }
 
 proc pending {name rows} {
     return [scratchFile kit/$name [join $rows \n]]
 }
+
+# Run kitcheck on our library, by default against the unscaled kit, and return its exit code and verdict lines
+proc kitcheck {ours rows {kit ""}} {
+    if {$kit eq ""} {
+        set kit [library kit.lib sg13g2_inv_1]
+    }
+    lassign [script kitcheck.tcl -lib $ours -kit $kit -same [library same.lib INV_X1] -pending [pending pending.txt $rows]] code output
+    set verdicts [lsearch -all -inline -regexp [split $output \n] {^kitcheck (PASS|MISS|FAIL):}]
+    puts "  exit $code: [join $verdicts "\n  "]"
+    return [list $code {*}$verdicts]
+}
+
+set rise {miss:inv_x1:kit_rise_delay rises 6% slow}
+set fall {miss:inv_x1:kit_fall_delay falls 6% slow}
 
 test kit-point {the middle of a cell gives the mean of its corners, each edge from its own table} -body {
     set found [lace::kit::figures [lace::liberty::read [file join $cases kit_small.lib]] INV Y A 0.055 0.0055]
@@ -30,12 +44,12 @@ test kit-no-cell {a library without the cell fails} -body {
 
 test kit-missing {a missing library fails} -body {
     lace::liberty::read [file join $cases no_such.lib]
-} -returnCodes error -match glob -result *
+} -returnCodes error -match glob -result {no Liberty file */tests/cases/char/no_such.lib}
 
 test kit-garbled {a garbled library fails} -body {
     set path [scratchFile kit/garbled.lib [string range $small 0 200]]
     lace::liberty::read $path
-} -returnCodes error -match glob -result *
+} -returnCodes error -match glob -result {*/kit/garbled.lib: group pin (Y) is never closed}
 
 test kit-capacitance-bound {a capacitance just inside 10% passes and just past fails, on either side} -body {
     set reference {capacitance 2.0 cell_rise 40.0 cell_fall 40.0}
@@ -58,40 +72,43 @@ test kit-no-figure {a missing figure fails} -body {
 } -returnCodes error -result {no cell_fall figure to compare}
 
 test kit-script-pass {figures within their bounds pass while no row is listed} -body {
-    lassign [script kitcheck.tcl -lib [library ours.lib INV_X1 1.04] -kit [library kit.lib sg13g2_inv_1] \
-        -same [library same.lib INV_X1] -pending [pending none.txt {}]] code output
-    list $code [lindex [split [string trim $output] \n] end]
+    kitcheck [library ours.lib INV_X1 1.04] {}
 } -result {0 {kitcheck PASS: INV_X1 lies within its bounds of sg13g2_inv_1}}
 
-test kit-script-miss {a delay 6% slow is a miss while listed} -body {
-    lassign [script kitcheck.tcl -lib [library ours.lib INV_X1 1.06] -kit [library kit.lib sg13g2_inv_1] \
-        -same [library same.lib INV_X1] -pending [pending listed.txt {{miss:inv_x1:kit_rise_delay 6% slow}}]] code output
-    list $code [lindex [split [string trim $output] \n] end]
-} -result {0 {kitcheck MISS: 2 figures lie beyond their bounds, listed as miss:inv_x1:kit_rise_delay}}
+test kit-script-miss {a rise 6% slow is a miss while its own row is listed} -body {
+    kitcheck [library ours.lib INV_X1 1.06 cell_rise] [list $rise]
+} -result {0 {kitcheck MISS: cell_rise lies beyond its bound, listed as miss:inv_x1:kit_rise_delay}}
 
-test kit-script-unlisted {a delay 6% slow fails while not listed} -body {
-    lassign [script kitcheck.tcl -lib [library ours.lib INV_X1 1.06] -kit [library kit.lib sg13g2_inv_1] \
-        -same [library same.lib INV_X1] -pending [pending none.txt {}]] code output
-    list $code [string match "*is not in*" $output]
-} -result {1 1}
+test kit-script-both {both delays 6% slow are misses while both rows are listed} -body {
+    kitcheck [library ours.lib INV_X1 1.06] [list $fall $rise]
+} -result {0 {kitcheck MISS: cell_rise lies beyond its bound, listed as miss:inv_x1:kit_rise_delay} {kitcheck MISS: cell_fall lies beyond its bound, listed as miss:inv_x1:kit_fall_delay}}
 
-test kit-script-stale {a listed miss fails once every figure meets its bound} -body {
-    lassign [script kitcheck.tcl -lib [library ours.lib INV_X1] -kit [library kit.lib sg13g2_inv_1] \
-        -same [library same.lib INV_X1] -pending [pending listed.txt {{miss:inv_x1:kit_rise_delay 6% slow}}]] code output
-    list $code [string match "*must leave*" $output]
-} -result {1 1}
+test kit-script-other-misses {a listed rise does not cover a fall that misses beside it} -body {
+    kitcheck [library ours.lib INV_X1 1.06] [list $rise]
+} -match glob -result {1 {kitcheck FAIL: miss:inv_x1:kit_fall_delay misses and is not in */kit/pending.txt}}
+
+test kit-script-wrong-row {a rise that misses under the fall's row fails on both rows} -body {
+    kitcheck [library ours.lib INV_X1 1.06 cell_rise] [list $fall]
+} -match glob -result {1 {kitcheck FAIL: miss:inv_x1:kit_rise_delay misses and is not in */kit/pending.txt; miss:inv_x1:kit_fall_delay meets its bound, so it must leave */kit/pending.txt}}
+
+test kit-script-unlisted {a rise 6% slow fails while not listed} -body {
+    kitcheck [library ours.lib INV_X1 1.06 cell_rise] {}
+} -match glob -result {1 {kitcheck FAIL: miss:inv_x1:kit_rise_delay misses and is not in */kit/pending.txt}}
+
+test kit-script-stale {a listed miss fails once its figure meets its bound} -body {
+    kitcheck [library ours.lib INV_X1] [list $rise]
+} -match glob -result {1 {kitcheck FAIL: miss:inv_x1:kit_rise_delay meets its bound, so it must leave */kit/pending.txt}}
+
+test kit-script-stray {an owned row that names no figure fails} -body {
+    kitcheck [library ours.lib INV_X1] {{miss:inv_x1:kit_delay both edges slow}}
+} -match glob -result {1 {kitcheck FAIL: miss:inv_x1:kit_delay in */kit/pending.txt names no figure of this check}}
 
 test kit-script-capacitance {an input capacitance 11% high fails while not listed} -body {
-    set ours [scratchFile kit/heavy.lib [string map {"cell (INV)" "cell (INV_X1)" "capacitance : 0.003" "capacitance : 0.00333"} $small]]
-    lassign [script kitcheck.tcl -lib $ours -kit [library kit.lib sg13g2_inv_1] \
-        -same [library same.lib INV_X1] -pending [pending none.txt {}]] code output
-    list $code [string match "*1 figures lie beyond*" $output]
-} -result {1 1}
+    kitcheck [scratchFile kit/heavy.lib [string map {"cell (INV)" "cell (INV_X1)" "capacitance : 0.003" "capacitance : 0.00333"} $small]] {}
+} -match glob -result {1 {kitcheck FAIL: miss:inv_x1:kit_capacitance misses and is not in */kit/pending.txt}}
 
 test kit-script-no-library {a missing kit library fails} -body {
-    lassign [script kitcheck.tcl -lib [library ours.lib INV_X1] -kit [file join $cases no_such.lib] \
-        -same [library same.lib INV_X1] -pending [pending none.txt {}]] code output
-    set code
-} -result 1
+    kitcheck [library ours.lib INV_X1] {} [file join $cases no_such.lib]
+} -match glob -result {1 {kitcheck FAIL: no Liberty file */tests/cases/char/no_such.lib}}
 
 cleanupTests

@@ -16,7 +16,7 @@ Until a cell has its extracted netlist, you can characterise the schematic netli
 
     make check-char
 
-This runs the tests (`tclsh tests/all.tcl char/tests`), the kit comparison (`char/kitcheck.tcl`), the fanout-of-4 comparison (`char/fo4.tcl`), the data-pin energy comparison (`char/energycheck.tcl`) and the grid check (`char/gridcheck.tcl`). Each one exits non-zero on any failure.
+This runs the tests (`tclsh tests/all.tcl char/tests`), the kit comparison (`char/kitcheck.tcl`), the fanout-of-4 comparison (`char/fo4.tcl`), the data-pin energy comparison (`char/energycheck.tcl`) and the grid check (`char/gridcheck.tcl`). Each one exits non-zero on any failure. kitcheck holds each figure to its own row of signoff/pending (miss:inv_x1:kit_capacitance, miss:inv_x1:kit_rise_delay and miss:inv_x1:kit_fall_delay), fails on a miss without its row or a row whose figure meets its bound, and prints one MISS line for each figure beyond its bound.
 
 ## How a cell is measured
 
