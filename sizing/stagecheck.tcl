@@ -17,7 +17,16 @@ if {[llength $names]} {
 
 set cornerName slow_1p08V_125C
 set bound 30.0
-set missKey miss:sizing:stage_model
+
+# Name each figure's row of the open list
+set owned miss:sizing:stage_model*
+set figures {
+    LHGEN4_X1 "LHGEN4_X1 CLK to hn4"
+    INVHS_X1 "INVHS_X1 hn4 to h4"
+    stage1 "stage 1 in all"
+}
+set keys [lmap {name label} $figures {string cat miss:sizing:stage_model: $name}]
+set missed {}
 
 set failed [catch {
     set corner [lace::corner::get $cornerName]
@@ -67,34 +76,28 @@ set failed [catch {
     set measured [lace::spice::measures $log {node half} "the stage-1 deck"]
 
     # Compare each stage and their sum
-    set misses 0
     puts [format "%-22s %12s %12s %8s" figure "model ps" "ngspice ps" error]
     set simulated [list [expr {[dict get $measured node] * 1e12}] [expr {[dict get $measured half] * 1e12}]]
     lappend predicted [tcl::mathop::+ {*}$predicted]
     lappend simulated [tcl::mathop::+ {*}$simulated]
-    foreach name {"LHGEN4_X1 CLK to hn4" "INVHS_X1 hn4 to h4" "stage 1 in all"} model $predicted measured $simulated {
+    foreach {name label} $figures key $keys model $predicted measured $simulated {
         lassign [lace::effort::within $model $measured $bound] error inside
         if {!$inside} {
-            incr misses
+            lappend missed $key
         }
-        puts [format "%-22s %12.1f %12.1f %+7.1f%%" $name $model $measured $error]
+        puts [format "%-22s %12.1f %12.1f %+7.1f%%%s" $label $model $measured $error [expr {$inside ? "" : "  MISS"}]]
     }
 
-    # A miss stands only while the open list holds it, and the row goes once nothing misses
-    set listed [lace::listed [dict get $settings -pending] $missKey]
-    if {$misses && !$listed} {
-        error "$misses figures of the model differ from ngspice by more than $bound%"
-    }
-    if {!$misses && $listed} {
-        error "every figure lies within $bound%, so $missKey must leave [dict get $settings -pending]"
-    }
+    # Hold the misses to this check's rows of the open list
+    lace::reconcile [dict get $settings -pending] $owned $keys $missed
 } message]
 if {$failed} {
     puts stderr "stagecheck FAIL: $message"
     exit 1
 }
-if {$misses} {
-    puts "stagecheck MISS: $misses figures of the model differ from ngspice by more than $bound%, listed as $missKey"
+if {[llength $missed]} {
+    puts "stagecheck MISS: [llength $missed] of the [llength $keys] figures differ from ngspice by more than $bound%,\
+        listed as [join $missed {, }]"
 } else {
     puts "stagecheck PASS: the model's stage 1 lies within $bound% of ngspice"
 }

@@ -538,7 +538,7 @@ proc lace::effort::get {table corner gate edge} {
 # Give the error of a figure against its reference in percent, and whether it is within the bound
 proc lace::effort::within {figure reference bound} {
     foreach value [list $figure $reference $bound] {
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
             error "a comparison needs numbers, not \"$value\""
         }
     }

@@ -57,9 +57,12 @@ test size-stage-stack {a footed stack of five, twice the unit width, hand value}
 } -result {1 1}
 
 test size-stage-bad {a zero width, an unknown edge, no drains or a garbled drain fails} -body {
-    list [catch {lace::sizing::stage [testModel] fall 0 1.86 {1.86} 7.44}] [catch {lace::sizing::stage [testModel] up 0.74 1.86 {1.86} 7.44}] \
-        [catch {lace::sizing::stage [testModel] fall 0.74 1.86 {} 7.44}] [catch {lace::sizing::stage [testModel] fall 0.74 1.86 {1.86 x} 7.44}]
-} -result {1 1 1 1}
+    list [catch {lace::sizing::stage [testModel] fall 0 1.86 {1.86} 7.44} width] $width \
+        [catch {lace::sizing::stage [testModel] up 0.74 1.86 {1.86} 7.44} edge] $edge \
+        [catch {lace::sizing::stage [testModel] fall 0.74 1.86 {} 7.44} drains] $drains \
+        [catch {lace::sizing::stage [testModel] fall 0.74 1.86 {1.86 x} 7.44} drain] $drain
+} -result {1 {a stage needs a positive width, not "0"} 1 {a stage edge is rise or fall, not "up"}\
+    1 {a stage needs the drains of one or more nodes} 1 {a stage needs a positive drain, not "x"}}
 
 # An effort table from round figures: every delay is tau (g h + p) of its gate and edge
 proc roundTable {nandFallP} {
@@ -165,8 +168,8 @@ test size-tree-limit {a slew just past the limit rules that tree out} -body {
 } -result {1 1}
 
 test size-verdict {a figure equal to its budget meets it, one just over misses} -body {
-    list [lace::sizing::verdict 480 480] [lace::sizing::verdict 480.01 480] [catch {lace::sizing::verdict n/a 480}]
-} -result {met missed 1}
+    list [lace::sizing::verdict 480 480] [lace::sizing::verdict 480.01 480] [catch {lace::sizing::verdict n/a 480} message] $message
+} -result {met missed 1 {a verdict needs numbers, not "n/a"}}
 
 test size-read {a table reads back by cell and device} -body {
     set table [lace::sizing::read [file join $cases sizes_good.txt]]
@@ -229,8 +232,16 @@ test size-within {a figure just inside the bound passes, one just past it fails,
 } -result {1 0 1 0}
 
 test size-within-bad {a zero reference or a word fails} -body {
-    list [catch {lace::effort::within 1 0 30}] [catch {lace::effort::within nan 100 30}]
-} -result {1 1}
+    list [catch {lace::effort::within 1 0 30} zero] $zero [catch {lace::effort::within 1x 100 30} word] $word
+} -result {1 {a comparison needs a positive reference, not 0} 1 {a comparison needs numbers, not "1x"}}
+
+test size-within-nan {a figure that is not a number fails as one} -body {
+    lace::effort::within nan 100 30
+} -returnCodes error -result {a comparison needs numbers, not "nan"}
+
+test size-within-infinite {an infinite figure or reference fails} -body {
+    list [catch {lace::effort::within Inf 100 30} first] $first [catch {lace::effort::within 100 -inf 30} second] $second
+} -result {1 {a comparison needs numbers, not "Inf"} 1 {a comparison needs numbers, not "-inf"}}
 
 test size-solution {a solution reads back, and the sizes that follow from it are filled in} -body {
     set sizes [lace::sizing::readSolution [file join $cases solution_good.dict]]

@@ -122,9 +122,9 @@ sizing/stagecheck.tcl reads the sizes that size.tcl chose (build/sizing/solution
 | INVHS_X1, hn4 to h4 | 82.5 | 189.8 | -56.5% |
 | stage 1 in all | 479.1 | 561.4 | -14.7% |
 
-The model has no term for a slow input edge, and the high-skew half sits behind a dynamic node that falls slowly, so its delay is 57% short. This miss is listed as miss:sizing:stage_model, and the check passes while the row stands and fails once the model comes within the bound without the row being removed. The sized stage 1 takes 561 ps in ngspice against its 480 ps budget.
+The model has no term for a slow input edge, and the high-skew half sits behind a dynamic node that falls slowly, so its delay is 57% short. Each figure has its own row on the open list (miss:sizing:stage_model:LHGEN4_X1, miss:sizing:stage_model:INVHS_X1 and miss:sizing:stage_model:stage1), and only the INVHS_X1 row stands. The check fails on a miss without its row, on a row whose figure lies within the bound, and on any other row that begins with miss:sizing:stage_model. The sized stage 1 takes 561 ps in ngspice against its 480 ps budget.
 
-The tests in sizing/tests cover the fit, the readers of the table and of the check results, the page's generator, the model's hand values, the picks of the slower edge, the last precharge chain and the fastest tree, each limit just inside and just past it, and a garbled or missing input. schematics.test holds every schematic in netlist/ to sizing/sizes.txt and requires that a cell without devices has no row.
+The tests in sizing/tests cover the fit, the readers of the table and of the check results, the page's generator, the model's hand values, the picks of the slower edge, the last precharge chain and the fastest tree, each limit just inside and just past it, and a garbled or missing input. schematics.test holds every schematic in netlist/ to sizing/sizes.txt and requires that a cell without devices has no row. stagecheck.test runs sizing/stagecheck.tcl as a process with a stand-in ngspice (tests/cases/sizing/ngspice_standin.sh) that prints the measures each case needs, including a stage at 29.9% and one at 30.1%. effortcheck.test runs the chain path of sizing/effortcheck.tcl on the kit's Liberty with two ngspice decks, and each convention of the Liberty broken once.
 
 ## Commands
 
