@@ -109,6 +109,11 @@ def pick_cells(layout, path, name, every):
     return tops
 
 
+def metal_count(cell, layer):
+    index = cell.layout().find_layer(*layer)
+    return 0 if index is None else db.Region(cell.begin_shapes_rec(index)).count()
+
+
 def rules_for(values):
     rules = []
     for metal in METALS:
@@ -148,8 +153,8 @@ def check_rule(cell, layer, rule, width, height):
                           f"{microns(extent.right, dbu)} um, past the sides at 0 and {width:.3f}, "
                           f"so the side margin cannot be checked")
         box = cell.bbox()
-        bottom = min(0, box.bottom) if not box.empty() else 0
-        top = max(round(height / dbu), box.top) if not box.empty() else round(height / dbu)
+        bottom = min(0, box.bottom)
+        top = max(round(height / dbu), box.top)
         sides = {-half: "left side", right + half: "right side"}
         metal_region.insert(db.Box(-half - thickness, bottom, -half, top))
         metal_region.insert(db.Box(right + half, bottom, right + half + thickness, top))
@@ -199,9 +204,16 @@ def main():
         layout = read_layout(args.gds)
         cells = pick_cells(layout, args.gds, args.cell, args.all_cells)
 
-        # Run every rule on every cell
+        # Run every rule on every cell that holds Metal1
         failed = False
+        unchecked = False
         for cell in cells:
+            shapes = metal_count(cell, layers[1])
+            if not shapes:
+                print(f"wide_space: error: {cell.name} holds no Metal1 shape on layer {layers[1][0]}/{layers[1][1]}, "
+                      f"so it cannot be checked", file=sys.stderr, flush=True)
+                unchecked = True
+                continue
             counts = []
             for rule in rules_for(values):
                 lines = check_rule(cell, layers[rule[1]], rule, args.width, args.height)
@@ -211,11 +223,11 @@ def main():
             verdict = "fail" if any(count for name, count in counts) else "pass"
             failed = failed or verdict == "fail"
             summary = ", ".join(f"{name} {count} pairs" for name, count in counts)
-            print(f"wide_space: {cell.name} {summary} {verdict}", flush=True)
+            print(f"wide_space: {cell.name} {shapes} Metal1 shapes, {summary} {verdict}", flush=True)
     except Failure as error:
         print(f"wide_space: error: {error}", file=sys.stderr)
         sys.exit(2)
-    sys.exit(1 if failed else 0)
+    sys.exit(2 if unchecked else 1 if failed else 0)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -10,7 +11,11 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from wide_space import Failure, metal_layers  # noqa: E402
 
 
-# Read rectangles per cell, as "cell NAME" and "MetalN x1 y1 x2 y2" in um
+shape_line = re.compile(r"^Metal(\d)(?:/(\d+))?$")
+
+
+# Read rectangles and placements per cell, in um
+# Lines are "cell NAME", "MetalN x1 y1 x2 y2", "MetalN/DATATYPE x1 y1 x2 y2" and "place NAME x y".
 def read_case(path, default):
     cells = {}
     name = None
@@ -25,17 +30,22 @@ def read_case(path, default):
                     sys.exit(f"cases: {path} line {number}: cell {name} is given twice")
                 cells[name] = []
                 continue
+            form = shape_line.match(fields[0])
+            item = None
             try:
-                metal = int(fields[0].removeprefix("Metal")) if fields[0].startswith("Metal") else None
-                box = [float(field) for field in fields[1:]]
+                if fields[0] == "place" and len(fields) == 4:
+                    item = ("place", fields[1], float(fields[2]), float(fields[3]))
+                elif form and len(fields) == 5:
+                    datatype = int(form.group(2)) if form.group(2) else None
+                    item = ("shape", int(form.group(1)), datatype, [float(field) for field in fields[1:]])
             except ValueError:
-                metal = None
-            if metal is None or len(fields) != 5:
+                item = None
+            if item is None:
                 sys.exit(f"cases: {path} line {number}: unparsed line: {line.strip()}")
             if name is None:
                 name = default
                 cells[name] = []
-            cells[name].append((metal, box))
+            cells[name].append(item)
     if not cells:
         cells[default] = []
     return cells
@@ -55,15 +65,27 @@ def main():
     default = os.path.splitext(os.path.basename(args.case))[0].upper()
     cells = read_case(args.case, default)
 
-    # Write each cell as its own top cell
+    # Create every cell before any placement refers to it
     layout = db.Layout()
     layout.dbu = 0.001
-    for name, shapes in cells.items():
-        cell = layout.create_cell(name)
-        for metal, box in shapes:
+    for name in cells:
+        layout.create_cell(name)
+
+    # Draw the rectangles on the kit's layer, or on another datatype of it, and place the cells
+    for name, items in cells.items():
+        cell = layout.cell(name)
+        for item in items:
+            if item[0] == "place":
+                child = layout.cell(item[1])
+                if child is None:
+                    sys.exit(f"cases: {args.case} places {item[1]}, which it does not define")
+                cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(item[2], item[3])))
+                continue
+            metal, datatype, box = item[1:]
             if metal not in layers:
                 sys.exit(f"cases: {args.case} names Metal{metal}, which the kit does not define")
-            cell.shapes(layout.layer(*layers[metal])).insert(db.DBox(*box))
+            number, drawing = layers[metal]
+            cell.shapes(layout.layer(number, drawing if datatype is None else datatype)).insert(db.DBox(*box))
     layout.write(args.out)
     print(f"cases: wrote {args.out} with {len(cells)} cells")
 

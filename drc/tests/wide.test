@@ -35,6 +35,12 @@ proc check {gds args} {
     return [list $code $output]
 }
 
+# Run the check, returning its exit code and last line
+proc verdict {gds args} {
+    lassign [check $gds {*}$args] code output
+    return [list $code [lindex [split $output \n] end]]
+}
+
 # Count the pairs of one rule in the summary line
 proc pairs {gds rule args} {
     lassign [check $gds {*}$args] code output
@@ -77,6 +83,14 @@ test m1-wide {a neighbour 0.29 um wide passes and 0.31 um wide fails on Metal1} 
     list [pairs [layout m1_wide_0290] M1.e] [pairs [layout m1_wide_0310] M1.e]
 } -result {{0 0} {1 1}}
 
+test m1-run-limit {a Metal1 run of exactly 1.000 um passes, and 1.001 um and 1.002 um fail} -body {
+    list [pairs [layout m1_run_1000] M1.e] [pairs [layout m1_run_1001] M1.e] [pairs [layout m1_run_1002] M1.e]
+} -result {{0 0} {1 1} {1 1}}
+
+test m1-wide-limit {a neighbour exactly 0.300 um wide is not wide and passes, and 0.301 um wide fails} -body {
+    list [pairs [layout m1_wide_0300] M1.e] [pairs [layout m1_wide_0301] M1.e]
+} -result {{0 0} {1 1}}
+
 test m2-gap {a line 0.235 um from a wide Metal2 line fails and 0.24 um passes} -body {
     list [pairs [layout m2_gap_0235] M2.e] [pairs [layout m2_gap_0240] M2.e]
 } -result {{1 1} {0 0}}
@@ -104,6 +118,18 @@ test side-right {a line 0.105 um from the right side fails over 1.01 um, not ove
         [pairs [layout side_right_0110_1010] M1.e --width 1.44] \
         [pairs [layout side_right_0105_0990] M1.e --width 1.44]
 } -result {{1 1} {0 0} {0 0}}
+
+test side-high {the side line reaches the top of a line that ends above the cell height} -body {
+    lassign [check [layout side_left_high] --width 1.44] code output
+    list $code [regexp {M1.e Metal1 \(0.105,4.500;0.105,6.000\) is 0.215 um from the left side margin} $output] \
+        [pairs [layout side_left_high] M1.e --width 1.44]
+} -result {1 1 {1 1}}
+
+test side-low {the side line reaches the bottom of a line that starts below the cell} -body {
+    lassign [check [layout side_left_low] --width 1.44] code output
+    list $code [regexp {M1.e Metal1 \(0.105,-1.500;0.105,0.000\) is 0.215 um from the left side margin} $output] \
+        [pairs [layout side_left_low] M1.e --width 1.44]
+} -result {1 1 {1 1}}
 
 test side-metal2 {the Metal2 side margin is half of Mn.e} -body {
     pairs [layout side_m2_0115_1010] M2.e --width 1.44
@@ -167,13 +193,38 @@ test gds-two-tops {a GDS with two top cells fails unless one is named} -body {
     list [lindex [check $gds] 0] [pairs $gds M1.e --cell TWO]
 } -result {2 {0 0}}
 
-test gds-no-metal {a cell without metal passes every rule} -body {
-    lindex [split [lindex [check [layout no_metal]] 1] \n] end
-} -result {wide_space: NO_METAL M1.e 0 pairs, M2.e 0 pairs, M3.e 0 pairs, M4.e 0 pairs, M5.e 0 pairs pass}
+test gds-no-metal {a cell without metal fails, with or without the side margin} -body {
+    set gds [layout no_metal]
+    list [verdict $gds] [verdict $gds --width 1.44]
+} -result {{2 {wide_space: error: NO_METAL holds no Metal1 shape on layer 8/0, so it cannot be checked}} {2 {wide_space: error: NO_METAL holds no Metal1 shape on layer 8/0, so it cannot be checked}}}
+
+test gds-pins-only {a cell with metal on the pin datatype only fails} -body {
+    verdict [layout no_metal_pins] --width 1.44
+} -result {2 {wide_space: error: NO_METAL_PINS holds no Metal1 shape on layer 8/0, so it cannot be checked}}
+
+test gds-empty-cell {naming an empty cell fails and naming its neighbour passes} -body {
+    set gds [layout one_empty]
+    list [verdict $gds --cell EMPTY] [verdict $gds --cell FULL]
+} -result {{2 {wide_space: error: EMPTY holds no Metal1 shape on layer 8/0, so it cannot be checked}} {0 {wide_space: FULL 1 Metal1 shapes, M1.e 0 pairs, M2.e 0 pairs, M3.e 0 pairs, M4.e 0 pairs, M5.e 0 pairs pass}}}
+
+test gds-all-empty {an empty cell among all cells fails the run while the others are still checked} -body {
+    lassign [check [layout one_empty] --all-cells] code output
+    set lines [split $output \n]
+    list $code [lsearch -all -inline -glob $lines {*EMPTY*}] [lsearch -all -inline -glob $lines {*FULL*}]
+} -result {2 {{wide_space: error: EMPTY holds no Metal1 shape on layer 8/0, so it cannot be checked}} {{wide_space: FULL 1 Metal1 shapes, M1.e 0 pairs, M2.e 0 pairs, M3.e 0 pairs, M4.e 0 pairs, M5.e 0 pairs pass}}}
+
+test gds-block-no-cells {a block written without its cells' contents fails, and so does its empty cell} -body {
+    set gds [layout no_metal_block]
+    list [verdict $gds] [verdict $gds --cell INV_X1]
+} -result {{2 {wide_space: error: BLOCK holds no Metal1 shape on layer 8/0, so it cannot be checked}} {2 {wide_space: error: INV_X1 holds no Metal1 shape on layer 8/0, so it cannot be checked}}}
 
 test case-unparsed {a case line that is no rectangle fails} -body {
     layout unparsed
 } -returnCodes error -match glob -result {*unparsed.txt line 2: unparsed line*}
+
+test case-unknown-place {a case that places a cell it does not define fails} -body {
+    layout place_unknown
+} -returnCodes error -match glob -result {cases: *place_unknown.txt places INV_X1, which it does not define}
 
 test kit-values {the rule values come from the kit's JSON} -body {
     set gds [layout m1_gap_0220]
