@@ -53,9 +53,10 @@ $(BLOCK_DIR)/6_final.gds: $(BLOCK_DIR)/6_final.def block/stream.py block/config.
 	@test -s $@ || { echo "block: $@ is missing"; exit 1; }
 
 # Simulate the netlist with the cells' models against the reference
+# A vector takes 2000 ps (precharge and evaluate of 1 ns each), and the run is stopped one vector past the end.
 simulate-block: $(BLOCK_NETLIST)
 	tclsh block/simulate.tcl -netlist $< -models $(BLOCK_MODELS) -work $(BLOCK_DIR)/sim -top stage1_tb \
-	  -vectors $(BLOCK_VECTORS) block/tests/ling_model.v block/tests/stage1_tb.v
+	  -vectors $(BLOCK_VECTORS) -period 2000 block/tests/ling_model.v block/tests/stage1_tb.v
 
 check-block: simulate-block
 	tclsh tests/all.tcl block/tests

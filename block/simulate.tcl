@@ -3,7 +3,7 @@
 namespace eval simulate {}
 
 proc simulate::usage {} {
-    puts stderr "usage: tclsh simulate.tcl -netlist FILE -models DIR -work DIR -top MODULE -vectors N ?-minutes N? SOURCE.v ..."
+    puts stderr "usage: tclsh simulate.tcl -netlist FILE -models DIR -work DIR -top MODULE -vectors N -period PS SOURCE.v ..."
     exit 2
 }
 
@@ -16,19 +16,52 @@ proc simulate::masters {text} {
     return [lsort $found]
 }
 
+# Turn the testbench's own tb: formats into patterns of the lines that it can print
+#   A conversion other than %d, %h and %b is refused, because a string could stand for any line. Verilog
+#   pads %d with spaces unless the width is 0.
+proc simulate::forms {text} {
+    set forms {}
+    foreach {- format} [regexp -all -inline {\$display\s*\(\s*"(tb:[^"]*)"} $text] {
+        if {[string first \\ $format] >= 0} { error "simulate: cannot match the testbench format \"$format\"" }
+        set pattern ^
+        set rest $format
+        while {[regexp {^([^%]*)%(\d*)(.?)(.*)$} $rest -> literal width letter rest]} {
+            append pattern [regsub -all {[][{}()*+?.\\^$|]} $literal {\\&}]
+            switch -- $letter {
+                d { append pattern [expr {$width eq "0" ? {\d+} : { *\d+}}] }
+                h { append pattern {[0-9a-fA-FxXzZ]+} }
+                b { append pattern {[01xXzZ]+} }
+                % { append pattern % }
+                default { error "simulate: cannot match the testbench format \"$format\"" }
+            }
+        }
+        append pattern [regsub -all {[][{}()*+?.\\^$|]} $rest {\\&}] $
+        if {$pattern ni $forms} { lappend forms $pattern }
+    }
+    return $forms
+}
+
 # Judge the simulator's output, giving the passed and failed counts
-#   Every line must be a progress line, a mismatch or the one summary, because an unread line could hide a failure.
-proc simulate::verdict {text vectors} {
+#   Every line must be a mismatch, the one summary or a tb: line of a form in forms, because an unread
+#   line could hide a failure. The testbench prints a mismatch line for each wrong output, so the failed
+#   vectors are counted by the vector numbers that the mismatch lines name.
+proc simulate::verdict {text vectors forms} {
     set summaries {}
-    set mismatches 0
+    set named {}
     foreach line [split [string trimright $text \n] \n] {
         if {[regexp {^tb: (\d+) passed, (\d+) failed of (\d+) vectors$} $line -> passed failed total]} {
             lappend summaries [list $passed $failed $total]
-        } elseif {[string match "mismatch: *" $line]} {
-            incr mismatches
-        } elseif {![string match "tb: *" $line]} {
-            error "simulate: cannot read the line '$line'"
+            continue
         }
+        if {[regexp {^mismatch: vector (\d+) } $line -> vector]} {
+            dict set named [scan $vector %d] {}
+            continue
+        }
+        set known 0
+        foreach form $forms {
+            if {[regexp $form $line]} { set known 1; break }
+        }
+        if {!$known} { error "simulate: cannot read the line '$line'" }
     }
     if {[llength $summaries] != 1} {
         error "simulate: the testbench printed [llength $summaries] summary lines, not one"
@@ -40,24 +73,28 @@ proc simulate::verdict {text vectors} {
     if {$total != $vectors} {
         error "simulate: the testbench ran $total vectors, not $vectors"
     }
-    if {($failed > 0) != ($mismatches > 0)} {
-        error "simulate: the summary gives $failed failed vectors against $mismatches mismatch lines"
+    if {$failed != [dict size $named]} {
+        error "simulate: the summary counts $failed failed vectors, but mismatch lines name [dict size $named]"
     }
     return [list $passed $failed]
 }
 
 proc simulate::run {settings sources} {
-    foreach key {-netlist -models -work -top -vectors} {
+    foreach key {-netlist -models -work -top -vectors -period} {
         if {![dict exists $settings $key]} { error "simulate: $key is missing" }
     }
     set vectors [dict get $settings -vectors]
     if {![string is digit -strict $vectors] || $vectors < 1} {
         error "simulate: -vectors must be a whole number of at least 1, got '$vectors'"
     }
-    set minutes [expr {[dict exists $settings -minutes] ? [dict get $settings -minutes] : 10}]
-    if {![string is double -strict $minutes] || $minutes <= 0} {
-        error "simulate: -minutes must be a positive number, got '$minutes'"
+    set period [dict get $settings -period]
+    if {![regexp {^[1-9][0-9]*$} $period]} {
+        error "simulate: -period must be a whole number of picoseconds of at least 1, got '$period'"
     }
+
+    # Allow one vector more than the testbench needs, so that its own $finish comes first
+    set bound [expr {($vectors + 1) * $period}]
+    if {$bound >= 2**64} { error "simulate: a bound of $bound ps is past the simulator's 64-bit time" }
     set netlist [dict get $settings -netlist]
     set work [dict get $settings -work]
 
@@ -77,13 +114,28 @@ proc simulate::run {settings sources} {
     }
     puts "simulate: [llength $masters] cell models from [dict get $settings -models]: [join $masters {, }]"
 
-    # Compile with the models' path delays
+    # Read the tb: lines that the testbench can print
+    set forms {}
+    foreach file $sources {
+        set channel [open $file]
+        lappend forms {*}[forms [read $channel]]
+        close $channel
+    }
+
+    # Write a watchdog that ends the run at the bound of simulated time
     file mkdir $work
+    set watchdog [file join $work simulate_watchdog.v]
+    set channel [open $watchdog w]
+    puts $channel "`timescale 1ps/1ps\n\nmodule simulate_watchdog;\n  initial begin\n    #(64'd$bound);"
+    puts $channel "    \$display(\"watchdog: stopped at %0t ps\", \$time);\n    \$finish(0);\n  end\nendmodule"
+    close $channel
+
+    # Compile with the models' path delays
     set program [file join $work [dict get $settings -top].vvp]
     file delete $program
-    puts "simulate: compiling $netlist with [join $sources {, }]"
+    puts "simulate: compiling $netlist with [join $sources {, }], stopping at $bound ps"
     if {[catch {exec iverilog -g2012 -gspecify -Wall -Wno-timescale -o $program -s [dict get $settings -top] \
-                    {*}$models $netlist {*}$sources 2>@1} message]} {
+                    -s simulate_watchdog {*}$models $netlist {*}$sources $watchdog 2>@1} message]} {
         error "simulate: iverilog failed\n$message"
     }
     if {$message ne ""} { puts $message }
@@ -91,8 +143,7 @@ proc simulate::run {settings sources} {
     # Run, printing each line as it comes and keeping it for the verdict
     set log [file join $work [dict get $settings -top].log]
     set text ""
-    set seconds [expr {int($minutes * 60)}]
-    set pipe [open [list | timeout $seconds vvp -n $program 2>@1]]
+    set pipe [open [list | vvp -n $program 2>@1]]
     while {[gets $pipe line] >= 0} {
         puts $line
         append text $line \n
@@ -100,12 +151,13 @@ proc simulate::run {settings sources} {
     set channel [open $log w]
     puts -nonewline $channel $text
     close $channel
-    if {[catch {close $pipe} message options]} {
-        set code [lindex [dict get $options -errorcode] end]
-        if {$code eq "124"} { error "simulate: vvp timed out after $minutes minutes" }
+    if {[catch {close $pipe} message]} {
         error "simulate: vvp failed: $message"
     }
-    return [verdict $text $vectors]
+    if {[string first "\nwatchdog: stopped at $bound ps\n" \n$text] >= 0} {
+        error "simulate: the testbench had not finished after $bound ps of simulated time ($vectors vectors of $period ps and one more)"
+    }
+    return [verdict $text $vectors $forms]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -114,7 +166,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     for {set index 0} {$index < [llength $argv]} {incr index} {
         set word [lindex $argv $index]
         if {[string match -* $word]} {
-            if {$word ni {-netlist -models -work -top -vectors -minutes} || $index + 1 >= [llength $argv]} {
+            if {$word ni {-netlist -models -work -top -vectors -period} || $index + 1 >= [llength $argv]} {
                 simulate::usage
             }
             dict set settings $word [lindex $argv [incr index]]

@@ -28,6 +28,18 @@ proc check {name} {
     return $status
 }
 
+# Run the script with any arguments and give its exit code and first line
+proc launch {args} {
+    set code 0
+    if {[catch {exec [info nameofexecutable] [file join $::root block/taps.tcl] {*}$args 2>@1} message options]} {
+        set error [dict get $options -errorcode]
+        set code [expr {[lindex $error 0] eq "CHILDSTATUS" ? [lindex $error 2] : $error}]
+    }
+    set first [lindex [split $message \n] 0]
+    puts "  exit $code: $first"
+    return [list $code $first]
+}
+
 # Place one tap at the start of a 10-site row, with a narrow tie so that the row end is worst
 proc single {row tap} {
     set text "UNITS DISTANCE MICRONS 1000 ;\nROW R LaceSite 0 0 $row DO 10 BY 1 STEP 480 0 ;\nCOMPONENTS 1 ;\n"
@@ -64,6 +76,14 @@ test taps-empty-row {a row without a tap fails} -body {
     list [worst taps_empty_row.def.txt] [check taps_empty_row.def.txt]
 } -result {{Inf ROW_1} 1}
 
+test taps-side-left {of two rows side by side, the left one without a tap fails} -body {
+    list [worst taps_side_left.def.txt] [check taps_side_left.def.txt]
+} -result {{Inf ROW_0} 1}
+
+test taps-side-right {of two rows side by side, the right one without a tap fails} -body {
+    list [worst taps_side_right.def.txt] [check taps_side_right.def.txt]
+} -result {{Inf ROW_1} 1}
+
 test taps-bad-row {a ROW line that does not read fails instead of leaving its row out} -body {
     list [catch {worst taps_bad_row.def.txt} message] $message [check taps_bad_row.def.txt]
 } -result {1 {taps: cannot read ROW ROW_1 LaceSite 4800 10080 FS DO 48 BY 1 STEP 480} 1}
@@ -75,6 +95,14 @@ test taps-no-rows {a DEF without rows is an error, not a pass} -body {
 test taps-missing-file {a missing DEF fails} -body {
     check absent.def
 } -result 1
+
+test taps-usage-short {a command line one argument short prints the usage and exits 2} -body {
+    launch [file join $cases taps_inside.def.txt] TAP 0.96 $low $high
+} -result {2 {usage: tclsh taps.tcl DEF MASTER WIDTH TIE_LOW TIE_HIGH LIMIT}}
+
+test taps-usage-long {a command line one argument long prints the usage and exits 2} -body {
+    launch [file join $cases taps_inside.def.txt] TAP 0.96 $low $high $block(tie_limit) extra
+} -result {2 {usage: tclsh taps.tcl DEF MASTER WIDTH TIE_LOW TIE_HIGH LIMIT}}
 
 test taps-mirrored {a tap flipped about the y axis has its tie span mirrored} -body {
     list [single N N] [single N FN]
