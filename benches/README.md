@@ -65,11 +65,19 @@ With the keeper halved, the bench run once at the slow corner on the extracted c
 
 ## Checks of the benches
 
-Each deck was run once at the slow corner with the part it judges removed from a copy of the extracted LHGEN4_X1 netlist, before the loads of benches/loads.sp and the searched sequences were added. These runs are not repeated in CI.
+Two runs show that the charge_share and contention decks see the faults that they judge. Each was made with `signoff sim` and ngspice-45 on the decks of commit 14c0c4c, in a copy of the project made with `rsync -a --exclude /build --exclude /.git`. The patch of tests/faults was applied there with `patch -p1`, and the two cells that the benches extract were drawn with `make build/gds/LHGEN4_X1.gds build/gds/INVHS_X1.gds`. The intact figures come from the same command on an unpatched copy. CI does not repeat these runs.
 
-| deck | change | result |
-|---|---|---|
-| charge_share | keeper MPK removed | Y falls to 86.9% of VDD and does not recover (2817 ps), against 90.1% and 0.9 ps with the keeper |
-| contention | foot MNF shorted | 225 uA at 125 C, against 0.00045 uA with the foot |
+| deck | patch | corner | with the patch | intact |
+|---|---|---|---|---|
+| charge_share | keeper_deleted.patch (MPK removed) | slow_1p08V_125C, 125 C | lowest Y 78.71% of VDD, no recovery (2817.5 ps) | 80.97% and 788.1 ps |
+| charge_share | keeper_deleted.patch | typ_1p20V_25C, 25 C | lowest Y 79.51% of VDD, no recovery (2817.5 ps) | 81.79% and 639.3 ps |
+| contention | foot_shorted_lhgen4.patch (MNF shorted) | slow_1p08V_125C, -40, 25 and 125 C | 234.5, 225.2 and 225.2 uA | 0.0000097, 0.000017 and 0.00045 uA |
+| contention | foot_shorted_lhgen4.patch | typ_1p20V_25C, -40, 25 and 125 C | 419.4, 397.9 and 384.5 uA | 0.000060, 0.00014 and 0.0036 uA |
 
-The faults keeper_deleted and keeper_halved_lhgen4 in signoff/lace.toml plant the same kind of change in the layout and schematic, and the sign-off runs them in CI.
+You repeat a row with `signoff sim signoff/lace.toml charge_share --corner slow_1p08V_125C`, naming its deck and corner.
+
+Without the keeper, Y of sequence 163 on bit 3 is still falling when the run ends at 7 ns, so the lowest Y is read there, and the recovery is the reading of a node still low at 6.9 ns. The foot patch draws a Metal1 strap from F to VSS in the layout and leaves the schematic as it is, so LVS fails on the patched cell too, and the bench runs on an extraction in which F and VSS are one net.
+
+The sign-off applies keeper_deleted.patch in CI as the fault keeper_deleted, but judges only the hold row with it, so the charge_share figures above are not repeated there.
+
+benches/tests/picks.test runs the pick and figure lines of each deck in ngspice as they stand in the committed files, with every measure of a sequence or copy replaced by a value that the test chooses. Each measure is the worst of its group in at least one run, with unequal values in both orders, and every figure must report it after its conversion. A pick or figure line that the test does not list fails it, so a new figure needs its entry there.
