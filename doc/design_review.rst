@@ -591,7 +591,7 @@ probes at the slow corner tried the cells that come next against their rows.
        stage of the critical path is held within its 30% bound before its
        table is used for a new cell.
      - The stage check of the sizing model. Held by
-       ``miss:sizing:stage_model``.
+       ``miss:sizing:stage_model:INVHS_X1``.
 
 Findings on the plan after the first dynamic cell
 =================================================
@@ -657,3 +657,75 @@ extracted LHGEN4_X1 at the slow corner.
      - medium
      - The second pass comes first in the order of work.
      - The order of work. LTGEN4_X1 is held by ``plan:cell:LTGEN4_X1``.
+
+Findings on the stage-1 and stage-2 path budget
+===============================================
+
+Findings 39 to 43 came from a reading of the plan once it gained a bound of
+760 ps for stages 1 and 2 together, beside a probe that ran the q4 and h4
+paths from CLK through the redesigned stage-2 pair on the committed LHGEN4_X1
+(schematic stage 2, 9 fF hop, slow corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 39
+     - q4 took 530 ps while its local stage 2 left the q4 path at 734 ps,
+       but evaluate_LHGEN4 takes the slowest stage-1 output against 480 ps,
+       so path slack cannot excuse the stage row.
+     - high
+     - Every stage meets its own row, and the 760 ps pair is checked beside
+       the rows, never in their place. The NAND2HS_X1 size and the stage-1
+       redesign are chosen so that q4 meets 480 ps on its own.
+     - The evaluate_LHGEN4 row with its q4 figure (530.1 ps at slow), held
+       by ``lace:spec:evaluate_LHGEN4``. The path check of the sizing pass
+       is not built yet, held by ``miss:review:evaluate_path_budget``.
+   * - 40
+     - The probe's h4 deck put NAND2HS_X1 on hn4 ahead of the long wire on
+       the stack pin, which no bit of the adder has, and rejected the
+       larger NAND2HS_X1 on that ground.
+     - high
+     - The paths are stated by bit range. Only the B inputs h4(4..7) share
+       hn4 with q4, so the larger NAND2HS_X1 matters only there.
+     - The path table of the sizing pass by bit range. Not built yet, held
+       by ``miss:review:evaluate_path_budget``.
+   * - 41
+     - The hop was sized at 0.29 fF/µm, the rate of the spaced dynamic yn
+       wire, while h4 and q4 are static nets at default spacing (0.60
+       fF/µm), and the h4 path has slack for about 10.7 fF.
+     - high
+     - The hop stays within 10 fF. The routed adder reports every hop's
+       extracted capacitance at slow against 10 fF and gives h4 and q4 the
+       dynamic nets' spacing where that keeps them under it.
+     - The timing bench of the routed adder. Not built yet, held by
+       ``plan:check:adder_timing`` and ``plan:block:central``.
+   * - 42
+     - The stack pin assignment waited for the evaluate bench of LTGEN4_X1,
+       which is drawn after the sizing pass, and the t4 path through the
+       two-finger A2 input came to about 761 ps.
+     - medium
+     - The sizing pass fixes the assignment from a modelled LTGEN4_X1 with
+       each arrangement's t4 load, and the LTGEN4_X1 benches confirm the t4
+       path within 760 ps before DAO21_X2 is drawn.
+     - The sizing check and the evaluate_LTGEN4 row. Not built yet, held by
+       ``miss:review:evaluate_path_budget``, ``lace:spec:evaluate_LTGEN4``
+       and ``plan:cell:LTGEN4_X1``.
+   * - 43
+     - Stage 2 took 257 ps after h4 (135 ps edge) and 268 ps after q4
+       (153 ps edge) on the same pin, so an ideal ramp on the late input
+       would let both rows pass while the pair exceeds 760 ps.
+     - medium
+     - The DAO21_X2 evaluate bench drives its late input through the
+       stage-1 output stage that faces it in the adder, each with its hop.
+     - The evaluate_DAO21 row. Not built yet, held by
+       ``lace:spec:evaluate_DAO21`` and ``plan:cell:DAO21_X2``.
+
+No fault was found in charge sharing or in the input rule with the late input
+on A1, because the inner precharge of the A1-A2 node leaves nothing to share,
+nor in the clock reference of the pair.
