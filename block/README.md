@@ -45,7 +45,7 @@ Each vector is applied in two phases of 1 ns. The testbench drives CLK low and s
 
 Because the upper byte repeats the lower one, the four-bit window of every bit from 8 to 15 also takes all 256 values of its eight operand bits in the first set.
 
-The testbench prints every mismatch and ends with the counts of passed and failed vectors. block/simulate.tcl fails the check when a cell has no model, when iverilog or vvp fails, when vvp runs longer than 10 minutes, when a line of the output cannot be read, or when the summary does not count exactly 85,536 vectors with none failed. To simulate other models, for example freshly built ones, set BLOCK_MODELS (`make simulate-block BLOCK_MODELS=build/verilog`).
+The testbench prints a mismatch line for every wrong output, naming its vector, and ends with the counts of passed and failed vectors. block/simulate.tcl compiles a watchdog with the testbench that ends the run by simulated time, one vector after the count at 2000 ps a vector (171,074,000 ps for stage 1), so a testbench that never finishes fails instead of running on. The check fails when a cell has no model, when iverilog or vvp fails, when the watchdog stops the run, when a line of the output is not a mismatch, the summary or a `tb:` line of a form that the testbench's own formats can print, when the failed count differs from the number of vectors that the mismatch lines name, or when the summary does not count exactly 85,536 vectors with none failed. The watchdog bounds simulated time only, so a testbench that loops without advancing time is ended only by the CI job's own limit. To simulate other models, for example freshly built ones, set BLOCK_MODELS (`make simulate-block BLOCK_MODELS=build/verilog`).
 
 ## Settings
 
@@ -65,7 +65,23 @@ The settings are in block/config.tcl.
 
 The power grid has no Metal2 strap, because a strap on the pin-access layer would cut off the pins of any cell below it. The rails are joined to TopMetal1 through the via stack, as in the kit's own platform.
 
-The dynamic nets hn4(i) are routed with a non-default rule (create_ndr) of 0.42 um spacing on Metal2 to Metal4, twice the minimum, because only the keeper holds such a node against charge coupled from a falling neighbour (doc/design_review.rst, finding 15). The router keeps the default spacing on the short tapered stretch where a net enters a pin. In a measurement of the block on its DEF with KLayout, which CI does not repeat, every other wire of hn4 lay at least 0.42 um from the wires of other nets.
+The dynamic nets hn4(i) are routed with a non-default rule (create_ndr) of 0.42 um spacing on Metal2 to Metal4, twice the minimum, because only the keeper holds such a node against charge coupled from a falling neighbour (doc/design_review.rst, finding 15). The router tapers a net to the default spacing where it enters a pin and marks that stretch TAPER in the DEF, so the rule does not hold there.
+
+block/spacing.py measures the spacing on the routed DEF with KLayout, and CI does not run it. For each net of the rule and each layer, it reports the least spacing from the net's wires, vias and patches to the metal of any other net, the length of wire that faces another net across less than the rule's spacing, and the least spacing of the wires drawn under the rule (every wire that is not tapered). The figures below come from the block built by `make block` at commit 048f8ca, measured with block/spacing.py as it was first committed, by this command:
+
+```
+$PYTHON_EXE block/spacing.py --def build/block/lace_stage1/6_final.def \
+    --lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef lef/lace_site.lef build/lef/*.lef \
+    --rule dynamic --layer Metal2 Metal3 Metal4
+```
+
+| layer | least spacing | wire closer than 0.42 um | least spacing of the wires under the rule |
+|---|---|---|---|
+| Metal2 | 0.275 um | 10.715 um in 10 of the 16 nets | 0.568 um |
+| Metal3 | 0.501 um | none | 0.542 um |
+| Metal4 | 2.404 um (hn4(12) only) | none | 2.423 um |
+
+Every wire drawn under the rule kept at least 0.542 um from other nets, so all the metal closer than 0.42 um is tapered wire, a via or a patch. The nets hn4(0) to hn4(4), hn4(10), hn4(11) and hn4(13) to hn4(15) come within 0.275 um of another net (0.280 um for hn4(1)) over 0.245 to 2.125 um of wire each, and the other six nets keep at least 0.590 um.
 
 ## Tap pitch
 
@@ -73,16 +89,24 @@ The tap distance of 10 um and its derivation from LU.a and LU.b are given in doc
 
 The worst point of the block built by `make block` is the start of ROW_1 (x = 4.8 um), 19.44 um along the row from its tie and 19.547 um in a straight line. Along the row, the 20 um limit leaves about 19.90 um.
 
-The check counts ties of a row's own row only. The kit's DRC deck also credits ties of the neighbouring row in the shared NWell, so it is looser. In trial runs while the flow was written, which CI does not repeat, a 200-stage INV_X1 chain tapped at 15 um passed the kit's DRC with 30 um in its own rows, while one tapped at 25 um failed LU.a and LU.b.
+The check counts ties of a row's own row only. The kit's DRC deck also credits ties of the neighbouring row in the shared NWell, so it is looser. Two trial runs, which CI does not repeat, compare the two on stage 1. Each applies a patch from tests/cases/block in a copy of the project at commit 048f8ca, runs `make block` and then `signoff run signoff/lace.toml --only routed`, which runs the kit's DRC deck and LVS on the block. The patch sets the tap distance and lets the flow go on after its tie check fails.
+
+| patch | tap distance | flow's tie check | kit's DRC deck |
+|---|---|---|---|
+| tap_15um.patch | 15 um | fails, with the start of ROW_1 30.069 um from a tie (30.000 um along the row) | no violation |
+| tap_25um.patch | 25 um | fails, because ROW_1 and the other odd rows have no TAP | 13 LU.a and 5 LU.b violations |
+
+The deck therefore passes a block whose rows reach 30 um from their own ties.
 
 ## Tests
 
 | test | what it shows |
 |---|---|
 | block/tests/generate.test | stage 1 has 16 LHGEN4_X1 on the right operand bits (a(0) and b(0) below bit 0), each driving an INVHS_X1, and four INV_X1 copies, with its ports declared and one driver on every net; a library row cell that the block leaves out, a used cell outside the library, an unknown design and a missing library are refused |
-| block/tests/simulate.test | a full log passes, and one failed vector, a run one vector short, a missing or repeated summary, an unreadable line and a failed count without mismatch lines fail; two inverters simulate with the committed INV_X1 model, and a vector count one too high, a missing model, a missing testbench and a testbench that never ends fail (cases in tests/cases/block) |
-| block/tests/taps.test | a tie 19.99 um from the far edge of the PMOS band passes and one 20.01 um away fails, a tie 19.99 um along the row (20.09 um in a straight line) fails, a row start is found worst in the first and in the second of two rows, and a row without a tap, an unreadable ROW line or a tap flipped against its row fails (DEF fragments in tests/cases/block) |
+| block/tests/simulate.test | a full log passes, and failed vectors are counted by the vectors that the mismatch lines name (one vector with two lines, two with three); a run one vector short, a missing or repeated summary, an unreadable line, a `tb:` line of no form in stage1_tb.v, a mismatch line without its vector and a failed count that differs from the named vectors (1 against 0, 3 against 1, 1 against 2) fail; two inverters simulate with the committed INV_X1 model and pass with a bound of 2001 ps, while a bound of 1998 ps, a testbench that never ends, a bound of 2^64 ps, a period that is 0, negative, has a leading zero or is missing, 0 vectors or one too many, a missing model or testbench, `-work` without its value and `-minutes` fail (cases in tests/cases/block) |
+| block/tests/taps.test | a tie 19.99 um from the far edge of the PMOS band passes and one 20.01 um away fails, a tie 19.99 um along the row (20.09 um in a straight line) fails, a row start is found worst in the first and in the second of two rows, two rows side by side at the same height with the only tap in one of them fail for the other, in either order, a command line one argument short or long exits 2, and a row without a tap, an unreadable ROW line or a tap flipped against its row fails (DEF fragments in tests/cases/block) |
 | block/tests/flow.test | a missing Liberty, netlist or cell LEF and an empty list of row cells stop the flow, and a missing DEF stops the merge |
+| block/tests/spacing.test | on hand-written DEF cases, a tapered stretch 0.415 um from another net counts its 1.7 um facing run and wires 0.425 um or exactly 0.420 um away count none; a net's own via pad is its own metal and another net's pad is found; a wire crowded on both sides counts once; the least of a layer, a net and the block is found first and later; a via array is placed element by element; a missing DEF or LEF, an unknown rule, a layer outside the rule, a net without wire, an unreadable point, a wire past a via, a diagonal wire, a cell without LEF or drawing on a measured layer, a short and a rule without neighbours fail (cases in tests/cases/block) |
 
 The runner (`tclsh tests/all.tcl block/tests`) ends with a line of passed and failed counts and exits with a non-zero status on any failure.
 
@@ -92,4 +116,12 @@ The sign-off's fault check plants tests/faults/stage1_self_tie.patch in a copy o
 
 The PMOS band and the row height are read from cells/template/lace.tcl, but the height of the NWell tie is written in block/taps.tcl, and the merge confirms only the tie's x span in the GDS. A TAP redrawn with its tie at another height needs the figure changed there as well.
 
-The odd rows must be at least 20.16 um wide to hold their first tap. A narrower core leaves a row without a tap, and the flow stops. In trial runs while the block was written, which CI does not repeat, stage 1 routed with no violation at 50%, 60% and 70% utilisation. The utilisation study, run outside CI, belongs to the area report that plan:report:area_per_bit holds open.
+The odd rows must be at least 20.16 um wide to hold their first tap. A narrower core leaves a row without a tap, and the flow stops. Stage 1 was also built at 50% and 70% utilisation in trial runs that CI does not repeat. Each applies a patch from tests/cases/block in a copy of the project at commit 048f8ca and runs `make block` there.
+
+| utilisation | patch | rows | cells in the core | detailed router | flow |
+|---|---|---|---|---|---|
+| 50% | utilisation_50.patch | 8 rows of 83 sites | 50.0% | 0 violations | passed |
+| 60% | none | 7 rows of 80 sites | 59.3% | 0 violations | passed |
+| 70% | utilisation_70.patch | 7 rows of 68 sites | 69.7% | 0 violations | passed |
+
+The utilisation study belongs to the area report that plan:report:area_per_bit holds open.
