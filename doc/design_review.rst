@@ -593,6 +593,38 @@ probes at the slow corner tried the cells that come next against their rows.
      - The stage check of the sizing model. Held by
        ``miss:sizing:stage_model:INVHS_X1``.
 
+The same reading of the landed code found faults in the project's own checks
+rather than in the plan. Each is repaired, and each repair has a case that
+fails without it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Fault
+     - Repair and its cases
+   * - One listed row excused every miss of the kit check and of the stage
+       check.
+     - Each figure has its own row, and lace::reconcile fails unless the
+       misses are exactly the listed rows (char/tests/open.test,
+       kit-script-other-misses in char/tests/kit.test, stage-other-miss and
+       stage-old-key in sizing/tests/stagecheck.test).
+   * - The wide-metal check passed a cell with no Metal1.
+     - A checked cell without a Metal1 shape fails (gds-no-metal,
+       gds-pins-only, gds-empty-cell, gds-all-empty and gds-block-no-cells
+       in drc/tests/wide.test).
+   * - Four tests passed on any error, a crash included.
+     - Each matches its message (kit-missing and kit-garbled in
+       char/tests/kit.test, size-stage-bad in sizing/tests/size.test).
+   * - The block simulation was bounded by ten minutes of wall time, and its
+       output check took any ``tb:`` line and any failed count beside one
+       mismatch line.
+     - A watchdog ends the run by simulated time, every line must be of a
+       form that the testbench prints, and the failed count must equal the
+       vectors that the mismatch lines name (simulate-timeout,
+       simulate-unknown-tb, simulate-failed-over and simulate-failed-under in
+       block/tests/simulate.test).
+
 Findings on the plan after the first dynamic cell
 =================================================
 
