@@ -60,46 +60,46 @@ You need the machine's tools on PATH (xschem, Magic, ngspice, KLayout, OpenROAD,
 
 ## Step times
 
-The times below come from `.ci/run` on a clean clone of commit b309c27 on this eight-core machine. The sign-off runs its checks side by side, so their times overlap and the sign-off step is the wall time of the whole run. The budget is 60 minutes on two cores, about 20 minutes on eight.
+The times below come from `.ci/run` on a clean clone of commit 363b6a4 on this eight-core machine. The sign-off runs its checks side by side, so their times overlap and the sign-off step is the wall time of the whole run. The budget is 60 minutes on two cores, about 20 minutes on eight.
 
 | step | time (s) |
 |---|---|
 | cell views (xschem netlists, Magic layout and LEF) | 1 |
-| extraction (`signoff extract`, six cells) | 9 |
-| characterisation (two corners, both Liberty files and the Verilog models) | 273 |
-| logical effort and sizing (50 decks at two corners, the direct FO4 chains, then the sizing search) | 60 |
-| routed block (stage 1 of the adder, OpenROAD and KLayout at 60% utilisation) | 26 |
-| wide-metal spacing (its tests, every cell and the routed block) | 18 |
+| extraction (`signoff extract`, six cells) | 10 |
+| characterisation (two corners, both Liberty files and the Verilog models) | 307 |
+| logical effort and sizing (50 decks at two corners, the direct FO4 chains, then the sizing search) | 69 |
+| routed block (stage 1 of the adder, OpenROAD and KLayout at 60% utilisation) | 34 |
+| wide-metal spacing (its tests, every cell and the routed block) | 27 |
 | template tests | 0 |
-| characteriser tests, fanout-of-4, kit, energy and grid checks | 83 |
-| block tests and the Icarus check of stage 1 | 15 |
-| sizing tests, effort check results and stage-1 comparison | 2 |
-| bench tests (the bench loads against the sizing table, and the tests of the charge-sharing search) | 0 |
-| sign-off, whole run | 254 |
-| `make check` in all | 741 |
+| characteriser tests, fanout-of-4, kit, energy and grid checks | 110 |
+| block tests, the Icarus check of stage 1 and the spacing tests | 19 |
+| sizing tests (the effort check's chain on the kit takes 18 s of them), effort check results and stage-1 comparison | 24 |
+| bench tests (the bench loads against the sizing table, the picks of every deck and the tests of the charge-sharing search) | 0 |
+| sign-off, whole run | 273 |
+| `make check` in all | 874 |
 
 | sign-off check | time (s) |
 |---|---|
 | lock | 0 |
-| original | 0 |
 | lef | 1 |
-| rebuilt | 1 |
-| pex | 1 |
-| lvs | 1 |
-| liberty | 2 |
-| drc | 10 |
-| routed | 11 |
-| abutment | 31 |
-| logic | 36 |
-| arcs | 49 |
-| spec | 91 |
+| original | 1 |
+| lvs | 2 |
+| pex | 2 |
+| rebuilt | 3 |
+| liberty | 3 |
+| drc | 14 |
+| routed | 15 |
+| abutment | 30 |
+| logic | 55 |
+| arcs | 59 |
+| spec | 93 |
 | goals | 0 |
-| faults | 162 |
+| faults | 179 |
 
 Characterisation is the longest step. Of its 1,137 decks, 1,024 are the leakage states of LHGEN4_X1, one operating point each. The charge-sharing search of the benches takes about 40 minutes on eight cores and is not part of `make check`.
 
-The same 1,137 characterisation decks took 347 s in the earlier run of fc8656c, so a step's time on this machine can vary by about a fifth from one run to the next.
+The same characterisation took 273 s in the earlier run of b309c27 and 419 s in a run of bdeb358 while other work shared the machine, so a step's time on this machine can vary by half from one run to the next.
 
 ## Sign-off status
 
-The run above ended SIGNOFF OPEN. The checks spec and goals stay open on rows that the locked list allows: the spec rows of LTGEN4_X1 and DAO21_X2, which are not drawn yet, the rows of the routed 16-bit adder, which is not built yet, the evaluate row of LHGEN4_X1, which misses at the slow corner with the adder's loads, and the area goal of LTGEN4_X1. Every other check passed, the other spec rows of LHGEN4_X1 and every fault among them. The project's own misses (the sizing model's path over its budget and its stage-1 split against ngspice, and INV_X1's rise against the kit's Liberty) stand on the open list under miss.
+The run above ended SIGNOFF OPEN. The checks spec and goals stay open on rows that the locked list allows: the spec rows of LTGEN4_X1 and DAO21_X2, which are not drawn yet, the rows of the routed 16-bit adder, which is not built yet, the evaluate row of LHGEN4_X1, which misses at the slow corner with the adder's loads, and the area goal of LTGEN4_X1. Every other check passed, the other spec rows of LHGEN4_X1 and every fault among them. The project's own misses (the sizing model's path over its budget, its INVHS_X1 stage against ngspice, and INV_X1's rise against the kit's Liberty) stand on the open list under miss, each figure under its own row.
