@@ -52,11 +52,6 @@ proc lace::rows {path pattern} {
     return $keys
 }
 
-# Whether the open list holds a row under this key
-proc lace::listed {path key} {
-    return [expr {[llength [rows $path [string map {* \\* ? \\? [ \\[ ] \\]} $key]]] > 0}]
-}
-
 # Hold the rows that a check owns to its misses: every miss listed under its own key, nothing else
 #   owned is the glob pattern of the check's rows, keys every figure's key, missed the keys that miss.
 proc lace::reconcile {path owned keys missed} {

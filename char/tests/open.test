@@ -14,12 +14,6 @@ test open-rows {the rows under a pattern are found by key, comments and other ro
         [lace::rows [file join $cases pending_one.txt] plan:*]
 } -result {{miss:inv_x1:kit_rise_delay miss:inv_x1:kit_fall_delay} miss:inv_x1:kit_rise_delay {}}
 
-test open-listed-exact {a key with glob characters matches only itself} -body {
-    list [lace::listed [file join $cases pending_two.txt] miss:inv_x1:kit_rise_delay] \
-        [lace::listed [file join $cases pending_two.txt] miss:inv_x1:kit_*] \
-        [lace::listed [file join $cases pending_two.txt] miss:inv_x1]
-} -result {1 0 0}
-
 test open-exact {the misses that are exactly the listed keys pass} -body {
     list [reconcile pending_two.txt {miss:inv_x1:kit_rise_delay miss:inv_x1:kit_fall_delay}] \
         [reconcile pending_two.txt {miss:inv_x1:kit_fall_delay miss:inv_x1:kit_rise_delay}] \

@@ -212,20 +212,6 @@ test size-hold-absent {a cell that the table lacks is named} -body {
     lace::sizing::hold $table NAND2HS_X1 [lace::read_netlist [file join $cases inv_good.spice]]
 } -result {{NAND2HS_X1 is not in the sizing table}}
 
-test size-listed {a row of the open list is found by its key, a comment is not} -body {
-    list [lace::listed [file join $cases pending_listed.txt] miss:sizing:stage_model] \
-        [lace::listed [file join $cases pending_unlisted.txt] miss:sizing:stage_model] \
-        [lace::listed [file join $cases pending_listed.txt] miss:sizing]
-} -result {1 0 0}
-
-test size-listed-bare {a row without a reason fails} -body {
-    lace::listed [file join $cases pending_bare.txt] miss:sizing:stage_model
-} -returnCodes error -match glob -result {the row miss:sizing:stage_model in * gives no reason}
-
-test size-listed-missing {a missing open list fails} -body {
-    lace::listed [file join $cases absent.txt] miss:sizing:stage_model
-} -returnCodes error -match glob -result {no open list *}
-
 test size-within {a figure just inside the bound passes, one just past it fails, on either side} -body {
     list [lindex [lace::effort::within 129.9 100 30] 1] [lindex [lace::effort::within 130.1 100 30] 1] \
         [lindex [lace::effort::within 70.1 100 30] 1] [lindex [lace::effort::within 69.9 100 30] 1]
