@@ -10,6 +10,7 @@ set work [file join $root build/block/tests/simulate]
 file delete -force $work
 file mkdir $work [file join $work nomodels]
 source [file join $root block/simulate.tcl]
+source [file join $root tests/process.tcl]
 
 # Read the tb: forms of the stage 1 testbench
 set channel [open [file join $root block/tests/stage1_tb.v]]
@@ -28,13 +29,8 @@ proc judge {name} {
 
 # Run the script and give its exit code and last line
 proc launch {args} {
-    set code 0
-    if {[catch {exec [info nameofexecutable] [file join $::root block/simulate.tcl] {*}$args 2>@1} message options]} {
-        set error [dict get $options -errorcode]
-        set code [expr {[lindex $error 0] eq "CHILDSTATUS" ? [lindex $error 2] : $error}]
-    }
-    set lines [lsearch -all -inline -not -exact [split [string trim $message] \n] "child process exited abnormally"]
-    set last [lindex $lines end]
+    lassign [exitStatus [info nameofexecutable] [file join $::root block/simulate.tcl] {*}$args] code message
+    set last [lindex [split [string trim $message] \n] end]
     puts "  exit $code: $last"
     return [list $code $last]
 }

@@ -8,6 +8,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 set cases [file join $root tests/cases/block]
 set work [file join $root build/block/tests/spacing]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+source [file join $root tests/process.tcl]
 set tech [file join $env(PDK_ROOT) ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef]
 file delete -force $work
 file mkdir $work
@@ -19,14 +20,7 @@ proc spacing {case args} {
     if {[file exists [file join $::cases $case]]} {
         file copy -force [file join $::cases $case] $def
     }
-    set code 0
-    if {[catch {exec $::python [file join $::root block/spacing.py] --def $def {*}$args 2>@1} output options]} {
-        lassign [dict get $options -errorcode] kind pid code
-        if {$kind ne "CHILDSTATUS"} {
-            return -code error $output
-        }
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
+    lassign [exitStatus $::python [file join $::root block/spacing.py] --def $def {*}$args] code output
     puts "  [lindex [split $output \n] end]"
     return [list $code $output]
 }

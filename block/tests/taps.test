@@ -7,6 +7,7 @@ configure -verbose {pass body error}
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set cases [file join $root tests/cases/block]
 source [file join $root block/taps.tcl]
+source [file join $root tests/process.tcl]
 source [file join $root block/config.tcl]
 lassign $block(tie_span) low high
 
@@ -30,11 +31,7 @@ proc check {name} {
 
 # Run the script with any arguments and give its exit code and first line
 proc launch {args} {
-    set code 0
-    if {[catch {exec [info nameofexecutable] [file join $::root block/taps.tcl] {*}$args 2>@1} message options]} {
-        set error [dict get $options -errorcode]
-        set code [expr {[lindex $error 0] eq "CHILDSTATUS" ? [lindex $error 2] : $error}]
-    }
+    lassign [exitStatus [info nameofexecutable] [file join $::root block/taps.tcl] {*}$args] code message
     set first [lindex [split $message \n] 0]
     puts "  exit $code: $first"
     return [list $code $first]

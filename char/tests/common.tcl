@@ -8,6 +8,7 @@ set project [file dirname [file dirname $here]]
 set cases [file join $project tests cases char]
 set scratch [file join $project build char tests]
 source [file join $project char lace.tcl]
+source [file join $project tests process.tcl]
 file mkdir $scratch
 
 proc caseText {name} {
@@ -25,14 +26,8 @@ proc script {name args} {
 
 # Run one of the characteriser's scripts and return {exit status, output}
 proc scriptStatus {name args} {
-    if {![catch {exec tclsh [file join $::project char $name] {*}$args 2>@1} output options]} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error "$name did not exit: $code"
-    }
-    return [list [lindex $code 2] [string trimright [string map {"child process exited abnormally" ""} $output]]]
+    lassign [exitStatus tclsh [file join $::project char $name] {*}$args] status output
+    return [list $status [string trimright $output]]
 }
 
 # Multiply every value of the named tables in a Liberty text

@@ -8,6 +8,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 set cases [file join $root tests/cases/drc]
 set work [file join $root build/drc/tests]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+source [file join $root tests/process.tcl]
 file delete -force $work
 file mkdir $work
 
@@ -23,14 +24,7 @@ proc layout {case} {
 
 # Run the check, returning its exit code and output
 proc check {gds args} {
-    set code 0
-    if {[catch {exec $::python [file join $::root drc/wide_space.py] $gds {*}$args 2>@1} output options]} {
-        lassign [dict get $options -errorcode] kind pid code
-        if {$kind ne "CHILDSTATUS"} {
-            return -code error $output
-        }
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
+    lassign [exitStatus $::python [file join $::root drc/wide_space.py] $gds {*}$args] code output
     puts "  [lindex [split $output \n] end]"
     return [list $code $output]
 }

@@ -8,6 +8,7 @@ set cases [file join $project tests cases sizing]
 set scratch [file join $project build sizing tests effortcheck]
 source [file join $project char lace.tcl]
 source [file join $project sizing lib effort.tcl]
+source [file join $project tests process.tcl]
 
 set kit [lace::corner::kit]
 set tablePath [file join $cases effort_table.csv]
@@ -30,20 +31,17 @@ proc effortcheck {name environment} {
         dict set saved $variable [expr {[info exists ::env($variable)] ? [list $::env($variable)] : {}}]
         set ::env($variable) $value
     }
-    set failed [catch {exec [info nameofexecutable] [file join $::project sizing effortcheck.tcl] -table $::tablePath \
-        -work [file join $folder fo4] -out [file join $folder effortcheck.csv] 2>@1} output options]
-    dict for {variable value} $saved {
-        if {[llength $value]} {
-            set ::env($variable) [lindex $value 0]
-        } else {
-            unset ::env($variable)
+    try {
+        lassign [exitStatus [info nameofexecutable] [file join $::project sizing effortcheck.tcl] -table $::tablePath \
+            -work [file join $folder fo4] -out [file join $folder effortcheck.csv]] code output
+    } finally {
+        dict for {variable value} $saved {
+            if {[llength $value]} {
+                set ::env($variable) [lindex $value 0]
+            } else {
+                unset ::env($variable)
+            }
         }
-    }
-    set code 0
-    if {$failed} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : $status}]
-        regsub {\n?child process exited abnormally$} $output "" output
     }
     return [list $code [lindex [split [string trimright $output \n] \n] end]]
 }

@@ -9,6 +9,7 @@ set scratch [file join $project build sizing tests stagecheck]
 source [file join $project char lace.tcl]
 source [file join $project sizing lib effort.tcl]
 source [file join $project sizing lib size.tcl]
+source [file join $project tests process.tcl]
 
 set effort [file join $cases effort_table.csv]
 set library [file join $cases stage_lib]
@@ -39,14 +40,11 @@ proc stagecheck {pending measures {path ""}} {
     set saved [list $::env(PATH) [expr {[info exists ::env(STANDIN_MEASURES)] ? $::env(STANDIN_MEASURES) : ""}]]
     set ::env(PATH) [expr {$path eq "" ? "$::bin:$::env(PATH)" : $path}]
     set ::env(STANDIN_MEASURES) $measures
-    set failed [catch {exec [info nameofexecutable] [file join $::project sizing stagecheck.tcl] -effort $::effort -lib $::library \
-        -solution $::solution -work [file join $::scratch work] -pending [file join $::cases $pending] 2>@1} output options]
-    lassign $saved ::env(PATH) ::env(STANDIN_MEASURES)
-    set code 0
-    if {$failed} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : $status}]
-        regsub {\n?child process exited abnormally$} $output "" output
+    try {
+        lassign [exitStatus [info nameofexecutable] [file join $::project sizing stagecheck.tcl] -effort $::effort -lib $::library \
+            -solution $::solution -work [file join $::scratch work] -pending [file join $::cases $pending]] code output
+    } finally {
+        lassign $saved ::env(PATH) ::env(STANDIN_MEASURES)
     }
     set ::output $output
     return [list $code [lindex [split [string trimright $output \n] \n] end]]
