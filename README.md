@@ -23,7 +23,7 @@ The INV_X1 PMOS is 1.5 times as wide as its NMOS, which balances rise and fall a
 
 LHGEN4_X1 forms !H(i:i-3) on its dynamic node Y, and INVHS_X1 turns it into h4(i). The block in block/ routes stage 1 of the 16-bit adder from these cells, and an Icarus testbench checks it on every operand pair of bits 0 to 7 and 20,000 random vectors (block/README.md).
 
-The benches in benches/ judge LHGEN4_X1 with its worst loads in the adder, side by side: h4 at bit 3, and h4 and q4 at bits 8 to 11, each with the four-bit hop (benches/README.md). The charge-sharing bench runs the worst sequences that the project's charge-sharing search found (benches/search.md). Evaluate and charge sharing run at each corner's own temperature. Hold and contention run at -40, 25 and 125 C at each corner, and the table gives the worst of the three with the temperature where it fell. In the sign-off of the CI run named below the cell gave:
+The benches in benches/ judge LHGEN4_X1 with its worst loads in the adder, side by side: h4 at bit 3, and h4 and q4 at bits 8 to 11, each with the four-bit hop (benches/README.md). The charge-sharing bench runs the sequences that the project's charge-sharing search found worst for the lowest Y and for the recovery (benches/search.md). Evaluate and charge sharing run at each corner's own temperature. Hold and contention run at -40, 25 and 125 C at each corner, and the table gives the worst of the three with the temperature where it fell. In the sign-off of the CI run named below the cell gave:
 
 | row | slow_1p08V_125C | typ_1p20V_25C | limit |
 |---|---|---|---|
@@ -31,13 +31,13 @@ The benches in benches/ judge LHGEN4_X1 with its worst loads in the adder, side 
 | evaluate, CLK to h4 at bits 8 to 11 | 496.3 ps at 125 C | 313.0 ps at 25 C | |
 | evaluate, CLK to q4 at bits 8 to 11 | 530.1 ps at 125 C | 333.8 ps at 25 C | |
 | evaluate, slowest output | 530.1 ps at 125 C, missed | 333.8 ps at 25 C | 480 ps |
-| charge sharing, static-half peak (q4) | 0.171% of VDD at 125 C | 0.117% of VDD at 25 C | 10% |
+| charge sharing, static-half peak on the bench's sequences (q4) | 0.171% of VDD at 125 C | 0.117% of VDD at 25 C | 10% |
 | charge sharing, Y back above 90% after CLK, and the lowest Y | 788.1 ps and 80.97% of VDD at 125 C | 639.3 ps and 81.79% of VDD at 25 C | 1000 ps |
 | hold, lowest Y over 10 us with CLK high | 99.993% of VDD at 125 C | 99.975% of VDD at 125 C | at least 90% |
 | hold, highest static-half output | 0.00038% of VDD at 125 C | 0.0020% of VDD at 125 C | 10% |
 | contention, supply current late in precharge | 0.00045 uA at 125 C | 0.0036 uA at 125 C | 5 uA |
 
-The latest recovery and the lowest Y come from different sequences of the search (22 and 163 at the slow corner), and each is the worst that the bench found.
+The latest recovery and the lowest Y come from different sequences of the search (22 and 163 at the slow corner), and each is the worst that the bench found. The static-half peak is higher on a sequence that the bench does not carry. The search of benches/search.md (`make -j2 search`, 300 sequences from seed 1 on the inputs of commit 3235431, cell as drawn) found 0.636% of VDD at slow_1p08V_125C and 0.456% at typ_1p20V_25C, both on sequence 92 at bits 8 to 11, 3.7 and 3.9 times the bench's figures and well within the 10% limit.
 
 The evaluate row misses at the slow corner once the bench carries the hop and times q4, and it stands on the open list (lace:spec:evaluate_LHGEN4) for the second pass of the sizing model, which finds the drive for that load. With its keeper halved, the cell recovers from the searched charge sharing in 1176 ps at slow_1p08V_125C, so the sign-off's fault keeper_halved_lhgen4 is caught.
 

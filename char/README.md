@@ -4,7 +4,7 @@ The characteriser turns the extracted netlist of each LACE cell into Liberty at 
 
 Every deck loads the device models, temperature and start-up file exactly as the sign-off's own re-simulation does, and each transient run repeats its set-up: a straight-ramp input driver placed so that it crosses 50% of VDD at the measured moment, the same settling time and time step, and the same solver options. Delays are taken from 50% of VDD at the input to 50% at the output, and slews from 20% to 80% of the swing, with a slew derate of 1. The Liberty header states these thresholds.
 
-Each path delay of the Verilog model is the middle entry of its cell_rise or cell_fall table, in whole ps (for INV_X1, the entry at 110 ps and 20 fF, and for LHGEN4_X1 the entry at 80 ps and 5 fF). The CLK path of LHGEN4_X1 takes its rise delay from the precharge table and its fall delay from the evaluate table. A data arc of the domino gate has a cell_fall table only, so its path takes that entry for both edges and is placed under the arc's when as an `if` condition. char/tests/verilog.test checks which entry the rise and fall delays take on tables whose entries all differ, for the inverter and for the domino gate (tests/cases/char/clocked.lib), and runs the domino model through an evaluate, a hold and a precharge in Icarus with its path delays.
+Each path delay of the Verilog model is the middle entry of its cell_rise or cell_fall table, in whole ps (for INV_X1, the entry at 110 ps and 20 fF, and for LHGEN4_X1 the entry at 100 ps and 5 fF). The CLK path of LHGEN4_X1 takes its rise delay from the precharge table and its fall delay from the evaluate table. A data arc of the domino gate has a cell_fall table only, so its path takes that entry for both edges and is placed under the arc's when as an `if` condition. char/tests/verilog.test checks which entry the rise and fall delays take on tables whose entries all differ, for the inverter and for the domino gate (tests/cases/char/clocked.lib), and runs the domino model through an evaluate, a hold and a precharge in Icarus with its path delays.
 
 ## Running it
 
@@ -64,7 +64,7 @@ TAP, FILL1 and FILL2 are written with their area and supply pins only. The sign-
 
 LHGEN4_X1 is the footed domino gate of the first stage. Its description gives CLK as the clock and `precharge "!CLK"`, so the Liberty marks CLK with `clock : true`. The CLK arc is negative-unate, with a rising table for the precharge and a falling table for the evaluate, and it keeps the slowest state at each grid point. Each data pin has a falling arc only. Its when holds CLK and every other data pin, so it names exactly one side state, which is the slowest one that makes the pin sensitive. The leakage is given in all 512 input states.
 
-The side states were chosen by running every sensitising state of each data pin at the middle grid point (80 ps, 5 fF) at the typical corner, on the extracted netlist, and taking the slowest. In each of them a device of another branch is on while its partner is off, so that the inner node of that branch hangs on Y, is charged with it during the precharge and must be discharged with it (for the deepest path, A0 high with B0 low).
+The side states were chosen by running every sensitising state of each data pin at 80 ps and 5 fF at the typical corner, on the extracted netlist of commit a2a675d, and taking the slowest. In each of them a device of another branch is on while its partner is off, so that the inner node of that branch hangs on Y, is charged with it during the precharge and must be discharged with it (for the deepest path, A0 high with B0 low). The table gives the delays of that run.
 
 | pin | side state of the arc | states | slowest (ps) | next (ps) | fastest (ps) |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ char/fo4.tcl builds a chain of five INV_X1 from the same netlist, each stage dri
 
 These figures are from the extracted INV_X1 as redrawn under M1.e, in the CI run of commit fc8656c. The systematic part of the error comes from the inverter-shaped input edge and from the Miller charge of the fanout, which a ramp-driven table with a single pin capacitance does not model.
 
-char/energycheck.tcl compares the fall_power of B3 to Y, the slowest data arc, at the middle grid point (80 ps, 5 fF) with a separate ngspice run. Its deck holds two copies of LHGEN4_X1, each on its own VDD source, set to the side state of the arc's when. Both precharge and then evaluate, and B3 rises in one copy only. The energy is VDD times the difference between the charges that the two sources deliver from 0.5 ns before the B3 edge to the end, so the leakage and the clock edge cancel. The run uses a tighter reltol (1e-4) and a 2 ps time step, and it fails unless Y of the moved copy falls below 10% of VDD and Y of the other copy stays above 90%. The bound is 5%. The nearest energy of another edge at this point is the evaluate fall from CLK, 4.19 fJ at the typical corner, which is 45% below. Without ngspice, char/tests/energycheck.test passes a table 4.9% above or below the simulated energy and fails one 5.1% away, and fails a table twice the simulated energy, an energy given under rise_power alone, a when that leaves pins open, twin outputs that both stay high or both fall, and a missing or garbled Liberty.
+char/energycheck.tcl compares the fall_power of B3 to Y, the slowest data arc, at the middle grid point (100 ps, 5 fF) with a separate ngspice run. Its deck holds two copies of LHGEN4_X1, each on its own VDD source, set to the side state of the arc's when. Both precharge and then evaluate, and B3 rises in one copy only. The energy is VDD times the difference between the charges that the two sources deliver from 0.5 ns before the B3 edge to the end, so the leakage and the clock edge cancel. The run uses a tighter reltol (1e-4) and a 2 ps time step, and it fails unless Y of the moved copy falls below 10% of VDD and Y of the other copy stays above 90%. The bound is 5%. In the typical Liberty the table holds 7.55 fJ at this point. The nearer of the two CLK energies is the evaluate fall, 4.16 fJ, which is 45% below. The data arcs lie closer, so a B3 table copied from A3, A2 or B2 (0.5% to 4.6% below) would pass. Without ngspice, char/tests/energycheck.test passes a table 4.9% above or below the simulated energy and fails one 5.1% away, and fails a table twice the simulated energy, an energy given under rise_power alone, a when that leaves pins open, twin outputs that both stay high or both fall, and a missing or garbled Liberty.
 
 | corner | slew (ps) | load (fF) | Liberty (fJ) | ngspice (fJ) | error |
 |---|---|---|---|---|---|
