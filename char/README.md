@@ -100,8 +100,10 @@ char/energycheck.tcl compares the fall_power of B3 to Y, the slowest data arc, a
 
 | corner | slew (ps) | load (fF) | Liberty (fJ) | ngspice (fJ) | error |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 80 | 5 | 7.556 | 7.561 | -0.1% |
-| slow_1p08V_125C | 80 | 5 | 6.403 | 6.410 | -0.1% |
+| typ_1p20V_25C | 100 | 5 | 7.545 | 7.563 | -0.2% |
+| slow_1p08V_125C | 100 | 5 | 6.403 | 6.411 | -0.1% |
+
+These figures are from the CI run of commit 8c97c88.
 
 ## Run time
 
