@@ -96,7 +96,7 @@ char/fo4.tcl builds a chain of five INV_X1 from the same netlist, each stage dri
 
 These figures are from the extracted INV_X1 as redrawn under M1.e, in the CI run of commit fc8656c. The systematic part of the error comes from the inverter-shaped input edge and from the Miller charge of the fanout, which a ramp-driven table with a single pin capacitance does not model.
 
-char/energycheck.tcl compares the fall_power of B3 to Y, the slowest data arc, at the middle grid point (100 ps, 5 fF) with a separate ngspice run. Its deck holds two copies of LHGEN4_X1, each on its own VDD source, set to the side state of the arc's when. Both precharge and then evaluate, and B3 rises in one copy only. The energy is VDD times the difference between the charges that the two sources deliver from 0.5 ns before the B3 edge to the end, so the leakage and the clock edge cancel. The run uses a tighter reltol (1e-4) and a 2 ps time step, and it fails unless Y of the moved copy falls below 10% of VDD and Y of the other copy stays above 90%. The bound is 5%. In the typical Liberty the table holds 7.55 fJ at this point. The nearer of the two CLK energies is the evaluate fall, 4.16 fJ, which is 45% below. The data arcs lie closer, so a B3 table copied from A3, A2 or B2 (0.5% to 4.6% below) would pass. Without ngspice, char/tests/energycheck.test passes a table 4.9% above or below the simulated energy and fails one 5.1% away, and fails a table twice the simulated energy, an energy given under rise_power alone, a when that leaves pins open, twin outputs that both stay high or both fall, and a missing or garbled Liberty.
+char/energycheck.tcl compares the fall_power of B3 to Y, the slowest data arc, at the middle grid point (100 ps, 5 fF) with a separate ngspice run. Its deck holds two copies of LHGEN4_X1, each on its own VDD source, set to the side state of the arc's when. Both precharge and then evaluate, and B3 rises in one copy only. The energy is VDD times the difference between the charges that the two sources deliver from 0.5 ns before the B3 edge to the end, so the leakage and the clock edge cancel. The run uses a tighter reltol (1e-4) and a 2 ps time step, and it fails unless Y of the moved copy falls below 10% of VDD and Y of the other copy stays above 90%. The bound is 5%. In the typical Liberty the nearer of the two CLK energies at this point is the evaluate fall, 4.16 fJ, which is 45% below the B3 entry in the table below. The data arcs lie closer, so a B3 table copied from A3, A2 or B2 (0.5% to 4.6% below) would pass. Without ngspice, char/tests/energycheck.test passes a table 4.9% above or below the simulated energy and fails one 5.1% away, and fails a table twice the simulated energy, an energy given under rise_power alone, a when that leaves pins open, twin outputs that both stay high or both fall, and a missing or garbled Liberty.
 
 | corner | slew (ps) | load (fF) | Liberty (fJ) | ngspice (fJ) | error |
 |---|---|---|---|---|---|
